@@ -1,0 +1,242 @@
+* mdac_cmff stage 1 residue gain over the full range at trim codes 0000, 1000 and 1111
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.include ../spice/mdac_cmff.spice
+
+* supply and references
+VDD vdd 0 {vdd}
+VCM vcm_src 0 0.9
+RCM vcm_src vcm 50
+VRP vrefp_src 0 1.3
+RRP vrefp_src vrefp 50
+VRN vrefn_src 0 0.5
+RRN vrefn_src vrefn 50
+* decoupling that the top level provides, 2 pF each
+XDCM vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XDRP vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XDRN vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* clocks, stage 1 samples on PH1
+VPH1 ph1_src 0 pulse({vdd} 0 49n 0.1n 0.1n 51.9n 100n)
+RPH1 ph1_src ph1 50
+VPH2 ph2_src 0 pulse(0 {vdd} 51n 0.1n 0.1n 47.9n 100n)
+RPH2 ph2_src ph2 50
+
+* bias currents
+IRAMP1 iramp1 0 10u
+IZCD1 vdd izcd1 10u
+IRAMP2 iramp2 0 10u
+IZCD2 vdd izcd2 10u
+
+* twelve differential inputs at 0.9 V common mode, four in each sub-range, one a cycle,
+* repeated at trim codes 0000, 1000 and 1111
+VINP vinp_src 0 pwl(0 0.525 99.5n 0.525 99.7n 0.6 199.5n 0.6 199.7n 0.675 299.5n 0.675 299.7n 0.75 399.5n 0.75 399.7n 0.825 499.5n 0.825 499.7n 0.875 599.5n 0.875 599.7n 0.925 699.5n 0.925 699.7n 0.975 799.5n 0.975 799.7n 1.05 899.5n 1.05 899.7n 1.125 999.5n 1.125 999.7n 1.2 1099.5n 1.2 1099.7n 1.275 1199.5n 1.275 1199.7n 0.525 1299.5n 0.525 1299.7n 0.6 1399.5n 0.6 1399.7n 0.675 1499.5n 0.675 1499.7n 0.75 1599.5n 0.75 1599.7n 0.825 1699.5n 0.825 1699.7n 0.875 1799.5n 0.875 1799.7n 0.925 1899.5n 0.925 1899.7n 0.975 1999.5n 0.975 1999.7n 1.05 2099.5n 1.05 2099.7n 1.125 2199.5n 1.125 2199.7n 1.2 2299.5n 1.2 2299.7n 1.275 2399.5n 1.275 2399.7n 0.525 2499.5n 0.525 2499.7n 0.6 2599.5n 0.6 2599.7n 0.675 2699.5n 0.675 2699.7n 0.75 2799.5n 0.75 2799.7n 0.825 2899.5n 0.825 2899.7n 0.875 2999.5n 0.875 2999.7n 0.925 3099.5n 0.925 3099.7n 0.975 3199.5n 0.975 3199.7n 1.05 3299.5n 1.05 3299.7n 1.125 3399.5n 1.125 3399.7n 1.2 3499.5n 1.2 3499.7n 1.275)
+RINP vinp_src vinp 50
+VINN vinn_src 0 pwl(0 1.275 99.5n 1.275 99.7n 1.2 199.5n 1.2 199.7n 1.125 299.5n 1.125 299.7n 1.05 399.5n 1.05 399.7n 0.975 499.5n 0.975 499.7n 0.925 599.5n 0.925 599.7n 0.875 699.5n 0.875 699.7n 0.825 799.5n 0.825 799.7n 0.75 899.5n 0.75 899.7n 0.675 999.5n 0.675 999.7n 0.6 1099.5n 0.6 1099.7n 0.525 1199.5n 0.525 1199.7n 1.275 1299.5n 1.275 1299.7n 1.2 1399.5n 1.2 1399.7n 1.125 1499.5n 1.125 1499.7n 1.05 1599.5n 1.05 1599.7n 0.975 1699.5n 0.975 1699.7n 0.925 1799.5n 0.925 1799.7n 0.875 1899.5n 0.875 1899.7n 0.825 1999.5n 0.825 1999.7n 0.75 2099.5n 0.75 2099.7n 0.675 2199.5n 0.675 2199.7n 0.6 2299.5n 0.6 2299.7n 0.525 2399.5n 0.525 2399.7n 1.275 2499.5n 1.275 2499.7n 1.2 2599.5n 1.2 2599.7n 1.125 2699.5n 1.125 2699.7n 1.05 2799.5n 1.05 2799.7n 0.975 2899.5n 0.975 2899.7n 0.925 2999.5n 0.925 2999.7n 0.875 3099.5n 0.875 3099.7n 0.825 3199.5n 0.825 3199.7n 0.75 3299.5n 0.75 3299.7n 0.675 3399.5n 0.675 3399.7n 0.6 3499.5n 0.6 3499.7n 0.525)
+RINN vinn_src vinn 50
+
+* sub-ADC decisions for each input
+VDUP dup_src 0 pwl(0 0 799.5n 0 799.7n {vdd} 1199.5n {vdd} 1199.7n 0 1999.5n 0 1999.7n {vdd} 2399.5n {vdd} 2399.7n 0 3199.5n 0 3199.7n {vdd})
+RDUP dup_src dup 1k
+VDMID dmid_src 0 pwl(0 0 399.5n 0 399.7n {vdd} 799.5n {vdd} 799.7n 0 1599.5n 0 1599.7n {vdd} 1999.5n {vdd} 1999.7n 0 2799.5n 0 2799.7n {vdd} 3199.5n {vdd} 3199.7n 0)
+RDMID dmid_src dmid 1k
+VDDN ddn_src 0 pwl(0 {vdd} 399.5n {vdd} 399.7n 0 1199.5n 0 1199.7n {vdd} 1599.5n {vdd} 1599.7n 0 2399.5n 0 2399.7n {vdd} 2799.5n {vdd} 2799.7n 0)
+RDDN ddn_src ddn 1k
+
+* trim code, changed while stage 1 samples
+VT3 trim3_src 0 pwl(0 0 1199.5n 0 1199.7n {vdd})
+RT3 trim3_src trim3 1k
+VT2 trim2_src 0 pwl(0 0 2399.5n 0 2399.7n {vdd})
+RT2 trim2_src trim2 1k
+VT1 trim1_src 0 pwl(0 0 2399.5n 0 2399.7n {vdd})
+RT1 trim1_src trim1 1k
+VT0 trim0_src 0 pwl(0 0 2399.5n 0 2399.7n {vdd})
+RT0 trim0_src trim0 1k
+
+XDUT vdd 0 vinp vinn voutp voutn vcm vrefp vrefn ph1 ph2 dup dmid ddn iramp1 izcd1 trim3 trim2 trim1 trim0 mdac_cmff
+* stage 2 sub-ADC comparator inputs
+CSUBP voutp 0 20f
+CSUBN voutn 0 20f
+
+* stage 2, sampling while stage 1 transfers
+VTH trim_hi 0 {vdd}
+RL2MID trim_hi l2mid 1k
+XLOAD vdd 0 voutp voutn l2outp l2outn vcm vrefp vrefn ph2 ph1 0 l2mid 0 iramp2 izcd2 trim_hi 0 0 0 mdac_cmff
+* stage 3 input, lumped
+CL3P l2outp 0 430f
+CL3N l2outn 0 430f
+
+.control
+set num_threads=1
+save vdd voutp voutn xdut.xp xdut.yp xdut.xn xdut.yn xdut.zp xdut.zn xdut.en2p xdut.en2n xdut.cg1p xdut.cg1n xdut.cg2p xdut.cg2n xdut.vcasp xdut.vcasn
+tran 0.1n 3600n 0 0.1n
+
+let vd = vector(36)*0
+let vd[0] = -0.75
+let vd[1] = -0.6
+let vd[2] = -0.45
+let vd[3] = -0.3
+let vd[4] = -0.15
+let vd[5] = -0.05
+let vd[6] = 0.05
+let vd[7] = 0.15
+let vd[8] = 0.3
+let vd[9] = 0.45
+let vd[10] = 0.6
+let vd[11] = 0.75
+let vd[12] = -0.75
+let vd[13] = -0.6
+let vd[14] = -0.45
+let vd[15] = -0.3
+let vd[16] = -0.15
+let vd[17] = -0.05
+let vd[18] = 0.05
+let vd[19] = 0.15
+let vd[20] = 0.3
+let vd[21] = 0.45
+let vd[22] = 0.6
+let vd[23] = 0.75
+let vd[24] = -0.75
+let vd[25] = -0.6
+let vd[26] = -0.45
+let vd[27] = -0.3
+let vd[28] = -0.15
+let vd[29] = -0.05
+let vd[30] = 0.05
+let vd[31] = 0.15
+let vd[32] = 0.3
+let vd[33] = 0.45
+let vd[34] = 0.6
+let vd[35] = 0.75
+let res = vector(36)*0
+let half = v(vdd)[0]/2
+let last = length(time) - 1
+let prev = last - 1
+let ta_all = time[0,$&prev]
+let tb_all = time[1,$&last]
+let faults = 0
+let os_worst = -1
+let kick_worst = 1
+let ratio_worst = 100
+let loop_worst = 0
+let loop_fine_worst = 0
+let k = 0
+while k < 36
+  let ta = 100n*k + 51n
+  let tb = 100n*k + 99n
+  let te = 100n*k + 98.5n
+  let tp = ta + 3n
+  let inwin = (ta_all gt ta) and (tb_all lt tb)
+  let atend = (ta_all le te) and (tb_all gt te)
+  let frac = (te - ta_all)/(tb_all - ta_all)
+  let bad = 0
+  foreach h p n
+    * edges of Z and EN2 inside the transfer
+    let zhi = v(xdut.z$h) gt half
+    let zrise = (zhi[1,$&last] gt zhi[0,$&prev]) and inwin
+    let edges_$h = mean(zrise)*length(zrise)
+    let tz1 = vecmin(tb_all + (1 - zrise))
+    let enhi = v(xdut.en2$h) gt half
+    let enrise = (enhi[1,$&last] gt enhi[0,$&prev]) and inwin
+    let ten2 = vecmin(tb_all + (1 - enrise))
+    let en2end = mean(atend*enhi[1,$&last])*length(atend)
+    if (abs(edges_$h - 2) > 0.5) or (en2end > 0.5)
+      let bad = 1
+    end
+
+    * output at the end of the phase
+    let vo = v(vout$h)
+    let out_$h = mean(atend*(vo[0,$&prev] + (vo[1,$&last] - vo[0,$&prev])*frac))*length(atend)
+
+    * first crossing of X over Y after the preset, and the coarse cascode gate rising past mid level
+    let dxy = v(xdut.x$h) - v(xdut.y$h)
+    let d0 = dxy[0,$&prev]
+    let d1 = dxy[1,$&last]
+    let tcross = ta_all - d0*(tb_all - ta_all)/(abs(d1 - d0) + 1e-12)
+    let xrise = (d0 lt 0) and (d1 ge 0) and (ta_all gt tp) and (tb_all lt tb)
+    let tx1 = vecmin(tcross*xrise + (1 - xrise))
+    let gmid = v(xdut.cg1$h) - v(vdd)/2
+    let g0 = gmid[0,$&prev]
+    let g1 = gmid[1,$&last]
+    let tgate = ta_all - g0*(tb_all - ta_all)/(abs(g1 - g0) + 1e-12)
+    let grise = (g0 lt 0) and (g1 ge 0) and (ta_all ge tx1) and (tb_all lt tb)
+    let tg1 = vecmin(tgate*grise + (1 - grise))
+    if (tx1 < 1e-3) and (tg1 < 1e-3)
+      let dl = tg1 - tx1
+      let loop_worst = (loop_worst + dl + abs(loop_worst - dl))/2
+    end
+
+    * second crossing and the fine cascode gate
+    let xrise2 = (d0 lt 0) and (d1 ge 0) and (ta_all gt ten2) and (tb_all lt tb)
+    let tx2 = vecmin(tcross*xrise2 + (1 - xrise2))
+    let gmid = v(xdut.cg2$h) - (v(vdd) + v(xdut.vcas$h))/2
+    let g0 = gmid[0,$&prev]
+    let g1 = gmid[1,$&last]
+    let tgate = ta_all - g0*(tb_all - ta_all)/(abs(g1 - g0) + 1e-12)
+    let grise = (g0 lt 0) and (g1 ge 0) and (ta_all ge tx2) and (tb_all lt tb)
+    let tg2 = vecmin(tgate*grise + (1 - grise))
+    if (tx2 < 1e-3) and (tg2 < 1e-3)
+      let dl = tg2 - tx2
+      let loop_fine_worst = (loop_fine_worst + dl + abs(loop_fine_worst - dl))/2
+    end
+
+    * coarse overshoot and kick: X and Y where the fine source starts, against Y at the first edge
+    if (tz1 < 1e-3) and (ten2 < 1e-3)
+      let at1 = (ta_all le tz1) and (tb_all gt tz1)
+      let f1 = (tz1 - ta_all)/(tb_all - ta_all)
+      let at2 = (ta_all le ten2) and (tb_all gt ten2)
+      let f2 = (ten2 - ta_all)/(tb_all - ta_all)
+      let vy = v(xdut.y$h)
+      let vx = v(xdut.x$h)
+      let ylow = mean(at1*(vy[0,$&prev] + (vy[1,$&last] - vy[0,$&prev])*f1))*length(at1)
+      let yhigh = mean(at2*(vy[0,$&prev] + (vy[1,$&last] - vy[0,$&prev])*f2))*length(at2)
+      let xcoarse = mean(at2*(vx[0,$&prev] + (vx[1,$&last] - vx[0,$&prev])*f2))*length(at2)
+      let os_$h = xcoarse - ylow
+      let kick_$h = yhigh - ylow
+      let os_worst = (os_worst + os_$h + abs(os_worst - os_$h))/2
+      let kick_worst = (kick_worst + kick_$h - abs(kick_worst - kick_$h))/2
+      if os_$h > 1m
+        let ratio = kick_$h/os_$h
+        let ratio_worst = (ratio_worst + ratio - abs(ratio_worst - ratio))/2
+      end
+    else
+      let os_$h = 0
+      let kick_$h = 0
+    end
+  end
+  if bad > 0.5
+    let faults = faults + 1
+  end
+  let res_diff = out_p - out_n
+  let res_cm = (out_p + out_n)/2
+  let res[k] = res_diff
+  echo "transfer $&k: edges $&edges_p $&edges_n, residue $&res_diff V, common mode $&res_cm V"
+  let k = k + 1
+end
+
+* local slopes between neighbours inside each sub-range
+let gain_lo = 100
+let gain_hi = -100
+let i = 0
+while i < 35
+  if (i % 4) < 2.5
+    let slope = (res[i+1] - res[i])/(vd[i+1] - vd[i])
+    let gain_lo = (gain_lo + slope - abs(gain_lo - slope))/2
+    let gain_hi = (gain_hi + slope + abs(gain_hi - slope))/2
+  end
+  let i = i + 1
+end
+let phase_faults = faults
+let os_coarse_mv = 1000*os_worst
+let kick_mv = 1000*kick_worst
+print phase_faults
+if os_worst > -0.5
+  print os_coarse_mv kick_mv
+end
+if phase_faults < 0.5
+  let gain_min = gain_lo
+  let gain_max = gain_hi
+  print gain_min gain_max
+end
+.endc
+.end

@@ -1,0 +1,50 @@
+* Zero-crossing detector with output offset storage
+.subckt zcd VDD VSS INP INN VCM VBN AZ Z ZB
+
+* tails
+* 8/1: 16 uA, 1.6 times the 5/1 reference diode
+XMT1 TAIL1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 10/1: 20 uA for the output slew
+XMT2 TAIL2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* first stage
+* 6/0.3 lvt: near weak inversion at 8 uA, works down to 0.77 V common mode at ss
+XM1A O1A INP TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM1B O1B INN TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 0.8/0.5 lvt diodes: gain about 4, pole near 0.3 ns
+XM2A O1A O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XM2B O1B O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* wire estimates
+Cw_o1a O1A VSS 2f
+Cw_o1b O1B VSS 2f
+
+* offset storage
+* 40 fF: ten times the second-stage gate
+XCCA O1A G2A sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
+XCCB O1B G2B sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
+* 1/0.15 lvt NMOS alone: reaches VCM at ss_cold, and no PMOS leaks onto the floating gates at ff_hot
+XSAN G2A AZ VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBN G2B AZ VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* second stage
+* 4/0.3 lvt: gm for the output slew, offset divided by the first stage
+XM3A S2 G2A TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3B D2B G2B TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/0.5 lvt mirror: output swings to VDD
+XM4B D2B D2B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4A S2 D2B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wire estimate
+Cw_s2 S2 VSS 2f
+
+* threshold inverter
+* 1/1 at 0.15: threshold low in the swing, so the rising edge trips early
+XM5N ZB S2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5P ZB S2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire estimate
+Cw_zb ZB VSS 2f
+* 0.65/1.3: drives the edge-counting latches
+XM6N Z ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XM6P Z ZB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* wire estimate
+Cw_z Z VSS 3f
+.ends zcd

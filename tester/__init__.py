@@ -1,0 +1,1 @@
+"""Tester of the vinca converter: trim, offset and code checks through ngspice."""

@@ -1,0 +1,34 @@
+"""Trim search and midscale transition before and after trim, for the offset bench."""
+
+import argparse
+import sys
+
+from .converter import TRIM_TEMP, TRIM_VDD
+from .run import main
+from .search import MID_TRIM, transition_search, trim_search
+
+
+def trimmed_transition():
+    code = yield from trim_search()
+    transition = yield from transition_search(code)
+    return code, transition
+
+
+def measure(converter, conditions):
+    if conditions.at_trim_point:
+        found = converter.run(conditions.vdd, conditions.temp,
+                              {"trimmed": trimmed_transition(), "pretrim": transition_search(MID_TRIM)})
+        code, trimmed = found["trimmed"]
+        pretrim = found["pretrim"]
+    else:
+        code = converter.run(TRIM_VDD, TRIM_TEMP, {"trim": trim_search()})["trim"]
+        found = converter.run(conditions.vdd, conditions.temp,
+                              {"trimmed": transition_search(code), "pretrim": transition_search(MID_TRIM)})
+        trimmed, pretrim = found["trimmed"], found["pretrim"]
+    return {"trimmed_mv": trimmed * 1e3, "pretrim_mv": pretrim * 1e3, "trim_code": code}
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--root", default=".", help="the project's root (default: here)")
+    sys.exit(main(measure, parser.parse_args().root))

@@ -1,0 +1,65 @@
+"""Transfer checks of a plain converter deck, from the probes that it wrote with wrdata."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .converter import PERIOD, PROBES, STAGES, Checks, BenchError, pipeline_checks, print_figures
+from .waves import WaveformError
+
+PROBE_FILE = "phase_probes.txt"
+
+
+def probe_names():
+    return [f"xadc.{stage}.xmdac.{probe}{side}" for stage in STAGES for side in "pn" for probe in PROBES]
+
+
+def read_probes(path):
+    """{name: values} and time from a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no probe file {path}")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds no waveform")
+    names = [name.lower() for name in lines[0]]
+    try:
+        table = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path}: a line that is not numbers: {error}") from None
+    if table.shape[1] != len(names) or names[0] != "time":
+        raise BenchError(f"{path}: {len(names)} names over {table.shape[1]} columns, or no time column first")
+    columns = {name.removeprefix("v(").removesuffix(")"): table[:, index] for index, name in enumerate(names)}
+    return columns.pop("time"), columns
+
+
+def check(path, vdd, first):
+    time, columns = read_probes(path)
+
+    def vector(name):
+        if name not in columns:
+            raise BenchError(f"the probe {name} was not written")
+        return columns[name]
+
+    checks = Checks()
+    faults, overshoots, kicks, transfers = pipeline_checks(time, vector, vdd, first)
+    checks.add(faults, overshoots, kicks, transfers)
+    return checks.figures()
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = check(folder / PROBE_FILE, vdd, 2 * PERIOD)
+    except (KeyError, ValueError, BenchError, WaveformError) as error:
+        print(f"transfer checks failed: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+PROJECT = Path(__file__).resolve().parent.parent
+STANDIN = PROJECT / "tests" / "cases" / "standin_adc.spice"
+
+# The stand-in has an input offset of -7.3 mV that each trim step above mid moves by 2 mV, so the
+# transition lies at +7.3 mV before trim and the search ends at code 11, 1.3 mV. Its P half overshoots
+# by 40 mV and kicks by 70 mV, its N half by 34.5 mV and 60 mV.
+EXPECTED = {"pretrim_mv": 7.3, "trimmed_mv": 1.3, "trim_code": 11, "phase_faults": 0,
+            "os_coarse_mv": 40.0, "kick_mv": 60.0}
+
+
+@pytest.fixture(scope="module")
+def root(tmp_path_factory):
+    root = tmp_path_factory.mktemp("root")
+    (root / "benches").mkdir()
+    (root / "spice").mkdir()
+    shutil.copy(PROJECT / "benches" / "converter.sp", root / "benches")
+    shutil.copy(STANDIN, root / "spice" / "vinca_adc.spice")
+    (root / "rtl").symlink_to(PROJECT / "rtl")
+    subprocess.run(["make", "-f", str(PROJECT / "mk" / "rtl.mk"), "rtl"], cwd=root, check=True, capture_output=True)
+    return root
+
+
+def run(root, tmp_path, module, vdd, temp):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* header\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no listed cells\n")
+    environment = os.environ | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                                "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": str(vdd),
+                                "SIGNOFF_TEMP": str(temp), "SIGNOFF_CORNER": "test"}
+    done = subprocess.run([sys.executable, "-m", module, "--root", str(root)], cwd=PROJECT, env=environment,
+                          capture_output=True, text=True, timeout=300)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return done, figures
+
+
+@pytest.mark.parametrize("vdd, temp, cycles", [(1.8, 27, 35), (1.62, -40, 38)])
+def test_offset_on_the_standin(root, tmp_path, vdd, temp, cycles):
+    done, figures = run(root, tmp_path, "tester.offset", vdd, temp)
+    assert done.returncode == 0, done.stderr
+    assert set(figures) == {*EXPECTED, "cycles"}
+    for name, value in EXPECTED.items():
+        assert figures[name] == pytest.approx(value, abs=0.3), name
+    assert figures["cycles"] == cycles
+    assert len(done.stdout.strip().split("\n")) == len(figures)
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.8, 27), (1.98, 125)])
+def test_codes_on_the_standin(root, tmp_path, vdd, temp):
+    done, figures = run(root, tmp_path, "tester.codes", vdd, temp)
+    assert done.returncode == 0, done.stderr
+    assert figures["max_error_lsb"] == 0
+    assert figures["trim_code"] == 11
+    assert figures["phase_faults"] == 0
+
+
+def test_a_broken_converter_fails_without_figures(root, tmp_path):
+    broken = tmp_path / "broken"
+    shutil.copytree(root, broken, symlinks=True)
+    text = (broken / "spice" / "vinca_adc.spice").read_text()
+    (broken / "spice" / "vinca_adc.spice").write_text(text.replace(".subckt flash3", ".subckt flash_other"))
+    done, figures = run(broken, tmp_path, "tester.offset", 1.8, 27)
+    assert done.returncode != 0
+    assert figures == {}
+    assert "tester failed" in done.stderr
