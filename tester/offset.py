@@ -7,10 +7,13 @@ from .converter import TRIM_TEMP, TRIM_VDD
 from .run import main
 from .search import MID_TRIM, transition_search, trim_search
 
+# After trim the transition lies within a few millivolts, so its search starts narrower and widens if needed.
+TRIMMED_SPAN = 16e-3
+
 
 def trimmed_transition():
     code = yield from trim_search()
-    transition = yield from transition_search(code)
+    transition = yield from transition_search(code, -TRIMMED_SPAN, TRIMMED_SPAN)
     return code, transition
 
 
@@ -23,7 +26,7 @@ def measure(converter, conditions):
     else:
         code = converter.run(TRIM_VDD, TRIM_TEMP, {"trim": trim_search()})["trim"]
         found = converter.run(conditions.vdd, conditions.temp,
-                              {"trimmed": transition_search(code), "pretrim": transition_search(MID_TRIM)})
+                              {"trimmed": transition_search(code, -TRIMMED_SPAN, TRIMMED_SPAN), "pretrim": transition_search(MID_TRIM)})
         trimmed, pretrim = found["trimmed"], found["pretrim"]
     return {"trimmed_mv": trimmed * 1e3, "pretrim_mv": pretrim * 1e3, "trim_code": code}
 

@@ -9,37 +9,51 @@ class SearchError(RuntimeError):
     pass
 
 
-def trim_search(bits=TRIM_BITS):
+def trim_search(bits=TRIM_BITS, chunk=2):
     """Successive approximation of the trim code, MSB first, on D >= 32 at zero input.
 
-    A higher code raises the code at zero input, so a trial that reads 32 or more clears its bit.
-    Returns the largest code that still reads below 32 (0 if none does).
+    A higher code raises the code at zero input, so we keep the largest trial that still reads below 32.
+    Each step decides chunk bits at once, with 2^chunk - 1 trials in one batch, so the pipeline's slots
+    are not left empty while a single trial waits for its code. chunk = 1 is plain successive approximation.
+    Returns the largest code that reads below 32 (0 if none does).
     """
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        (word,) = yield [(0.0, trial)]
-        if word < MIDSCALE:
-            code = trial
+    if chunk < 1:
+        raise SearchError("a trim step decides one bit or more")
+    code, position = 0, bits
+    while position > 0:
+        width = min(chunk, position)
+        position -= width
+        trials = [code | (step << position) for step in range(1, 1 << width)]
+        words = yield [(0.0, trial) for trial in trials]
+        for trial, word in zip(trials, words):
+            if word < MIDSCALE:
+                code = trial
     return code
 
 
-def transition_search(trim, low=-32e-3, high=32e-3, resolution=0.5e-3, limit=0.8):
-    """The input at which D goes from 31 to 32, by bisection to resolution volts, at a fixed trim code.
+def transition_search(trim, low=-32e-3, high=32e-3, resolution=0.5e-3, limit=0.8, probes=1):
+    """The input at which D goes from 31 to 32, to resolution volts, at a fixed trim code.
 
-    We take the ends to bracket the transition and read an end only when the bisection runs into it.
-    Where that end fails, the bracket moves past it at twice the width, up to limit volts.
+    Each step splits the bracket into probes + 1 parts with one batch of probes (probes = 1 is
+    bisection). We take the ends to bracket the transition and read an end only when the search runs
+    into it. Where that end fails, the bracket moves past it at twice the width, up to limit volts.
     """
+    if probes < 1:
+        raise SearchError("a transition step needs one probe or more")
     low_known = high_known = False
     while True:
         first_low, first_high = low, high
         while high - low > resolution * (1 + 1e-9):
-            middle = (low + high) / 2
-            (word,) = yield [(middle, trim)]
-            if word >= MIDSCALE:
-                high = middle
+            count = min(probes, max(1, int(round((high - low) / resolution)) - 1))
+            points = [low + (high - low) * (index + 1) / (count + 1) for index in range(count)]
+            words = yield [(point, trim) for point in points]
+            above = [point for point, word in zip(points, words) if word >= MIDSCALE]
+            below = [point for point, word in zip(points, words) if word < MIDSCALE]
+            if above:
+                high = min(above)
+                low = max([point for point in below if point < high], default=low)
             else:
-                low = middle
+                low = max(below)
 
         width = first_high - first_low
         if low == first_low and not low_known:

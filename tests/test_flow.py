@@ -23,6 +23,7 @@ def root(tmp_path_factory):
     (root / "benches").mkdir()
     (root / "spice").mkdir()
     shutil.copy(PROJECT / "benches" / "converter.sp", root / "benches")
+    shutil.copy(PROJECT / "benches" / "converter_core.inc", root / "benches")
     shutil.copy(STANDIN, root / "spice" / "vinca_adc.spice")
     (root / "rtl").symlink_to(PROJECT / "rtl")
     subprocess.run(["make", "-f", str(PROJECT / "mk" / "rtl.mk"), "rtl"], cwd=root, check=True, capture_output=True)
@@ -43,7 +44,7 @@ def run(root, tmp_path, module, vdd, temp):
     return done, figures
 
 
-@pytest.mark.parametrize("vdd, temp, cycles", [(1.8, 27, 35), (1.62, -40, 38)])
+@pytest.mark.parametrize("vdd, temp, cycles", [(1.8, 27, 32), (1.62, -40, 36)])
 def test_offset_on_the_standin(root, tmp_path, vdd, temp, cycles):
     done, figures = run(root, tmp_path, "tester.offset", vdd, temp)
     assert done.returncode == 0, done.stderr
