@@ -29,28 +29,29 @@ IRAMP2 iramp2 0 10u
 IZCD2 vdd izcd2 10u
 
 * twelve differential inputs at 0.9 V common mode, four in each sub-range, one a cycle,
-* repeated at trim codes 0000, 1000 and 1111
-VINP vinp_src 0 pwl(0 0.525 99.5n 0.525 99.7n 0.6 199.5n 0.6 199.7n 0.675 299.5n 0.675 299.7n 0.75 399.5n 0.75 399.7n 0.825 499.5n 0.825 499.7n 0.875 599.5n 0.875 599.7n 0.925 699.5n 0.925 699.7n 0.975 799.5n 0.975 799.7n 1.05 899.5n 1.05 899.7n 1.125 999.5n 1.125 999.7n 1.2 1099.5n 1.2 1099.7n 1.275 1199.5n 1.275 1199.7n 0.525 1299.5n 0.525 1299.7n 0.6 1399.5n 0.6 1399.7n 0.675 1499.5n 0.675 1499.7n 0.75 1599.5n 0.75 1599.7n 0.825 1699.5n 0.825 1699.7n 0.875 1799.5n 0.875 1799.7n 0.925 1899.5n 0.925 1899.7n 0.975 1999.5n 0.975 1999.7n 1.05 2099.5n 1.05 2099.7n 1.125 2199.5n 1.125 2199.7n 1.2 2299.5n 1.2 2299.7n 1.275 2399.5n 1.275 2399.7n 0.525 2499.5n 0.525 2499.7n 0.6 2599.5n 0.6 2599.7n 0.675 2699.5n 0.675 2699.7n 0.75 2799.5n 0.75 2799.7n 0.825 2899.5n 0.825 2899.7n 0.875 2999.5n 0.875 2999.7n 0.925 3099.5n 0.925 3099.7n 0.975 3199.5n 0.975 3199.7n 1.05 3299.5n 1.05 3299.7n 1.125 3399.5n 1.125 3399.7n 1.2 3499.5n 1.2 3499.7n 1.275)
+* repeated at trim codes 0000, 1000 and 1111. The first cycle repeats the first input and is not
+* measured, because the load stage starts from an arbitrary state.
+VINP vinp_src 0 pwl(0 0.525 199.5n 0.525 199.7n 0.6 299.5n 0.6 299.7n 0.675 399.5n 0.675 399.7n 0.75 499.5n 0.75 499.7n 0.825 599.5n 0.825 599.7n 0.875 699.5n 0.875 699.7n 0.925 799.5n 0.925 799.7n 0.975 899.5n 0.975 899.7n 1.05 999.5n 1.05 999.7n 1.125 1099.5n 1.125 1099.7n 1.2 1199.5n 1.2 1199.7n 1.275 1299.5n 1.275 1299.7n 0.525 1399.5n 0.525 1399.7n 0.6 1499.5n 0.6 1499.7n 0.675 1599.5n 0.675 1599.7n 0.75 1699.5n 0.75 1699.7n 0.825 1799.5n 0.825 1799.7n 0.875 1899.5n 0.875 1899.7n 0.925 1999.5n 0.925 1999.7n 0.975 2099.5n 0.975 2099.7n 1.05 2199.5n 1.05 2199.7n 1.125 2299.5n 1.125 2299.7n 1.2 2399.5n 1.2 2399.7n 1.275 2499.5n 1.275 2499.7n 0.525 2599.5n 0.525 2599.7n 0.6 2699.5n 0.6 2699.7n 0.675 2799.5n 0.675 2799.7n 0.75 2899.5n 0.75 2899.7n 0.825 2999.5n 0.825 2999.7n 0.875 3099.5n 0.875 3099.7n 0.925 3199.5n 0.925 3199.7n 0.975 3299.5n 0.975 3299.7n 1.05 3399.5n 1.05 3399.7n 1.125 3499.5n 1.125 3499.7n 1.2 3599.5n 1.2 3599.7n 1.275)
 RINP vinp_src vinp 50
-VINN vinn_src 0 pwl(0 1.275 99.5n 1.275 99.7n 1.2 199.5n 1.2 199.7n 1.125 299.5n 1.125 299.7n 1.05 399.5n 1.05 399.7n 0.975 499.5n 0.975 499.7n 0.925 599.5n 0.925 599.7n 0.875 699.5n 0.875 699.7n 0.825 799.5n 0.825 799.7n 0.75 899.5n 0.75 899.7n 0.675 999.5n 0.675 999.7n 0.6 1099.5n 0.6 1099.7n 0.525 1199.5n 0.525 1199.7n 1.275 1299.5n 1.275 1299.7n 1.2 1399.5n 1.2 1399.7n 1.125 1499.5n 1.125 1499.7n 1.05 1599.5n 1.05 1599.7n 0.975 1699.5n 0.975 1699.7n 0.925 1799.5n 0.925 1799.7n 0.875 1899.5n 0.875 1899.7n 0.825 1999.5n 0.825 1999.7n 0.75 2099.5n 0.75 2099.7n 0.675 2199.5n 0.675 2199.7n 0.6 2299.5n 0.6 2299.7n 0.525 2399.5n 0.525 2399.7n 1.275 2499.5n 1.275 2499.7n 1.2 2599.5n 1.2 2599.7n 1.125 2699.5n 1.125 2699.7n 1.05 2799.5n 1.05 2799.7n 0.975 2899.5n 0.975 2899.7n 0.925 2999.5n 0.925 2999.7n 0.875 3099.5n 0.875 3099.7n 0.825 3199.5n 0.825 3199.7n 0.75 3299.5n 0.75 3299.7n 0.675 3399.5n 0.675 3399.7n 0.6 3499.5n 0.6 3499.7n 0.525)
+VINN vinn_src 0 pwl(0 1.275 199.5n 1.275 199.7n 1.2 299.5n 1.2 299.7n 1.125 399.5n 1.125 399.7n 1.05 499.5n 1.05 499.7n 0.975 599.5n 0.975 599.7n 0.925 699.5n 0.925 699.7n 0.875 799.5n 0.875 799.7n 0.825 899.5n 0.825 899.7n 0.75 999.5n 0.75 999.7n 0.675 1099.5n 0.675 1099.7n 0.6 1199.5n 0.6 1199.7n 0.525 1299.5n 0.525 1299.7n 1.275 1399.5n 1.275 1399.7n 1.2 1499.5n 1.2 1499.7n 1.125 1599.5n 1.125 1599.7n 1.05 1699.5n 1.05 1699.7n 0.975 1799.5n 0.975 1799.7n 0.925 1899.5n 0.925 1899.7n 0.875 1999.5n 0.875 1999.7n 0.825 2099.5n 0.825 2099.7n 0.75 2199.5n 0.75 2199.7n 0.675 2299.5n 0.675 2299.7n 0.6 2399.5n 0.6 2399.7n 0.525 2499.5n 0.525 2499.7n 1.275 2599.5n 1.275 2599.7n 1.2 2699.5n 1.2 2699.7n 1.125 2799.5n 1.125 2799.7n 1.05 2899.5n 1.05 2899.7n 0.975 2999.5n 0.975 2999.7n 0.925 3099.5n 0.925 3099.7n 0.875 3199.5n 0.875 3199.7n 0.825 3299.5n 0.825 3299.7n 0.75 3399.5n 0.75 3399.7n 0.675 3499.5n 0.675 3499.7n 0.6 3599.5n 0.6 3599.7n 0.525)
 RINN vinn_src vinn 50
 
 * sub-ADC decisions for each input
-VDUP dup_src 0 pwl(0 0 799.5n 0 799.7n {vdd} 1199.5n {vdd} 1199.7n 0 1999.5n 0 1999.7n {vdd} 2399.5n {vdd} 2399.7n 0 3199.5n 0 3199.7n {vdd})
+VDUP dup_src 0 pwl(0 0 899.5n 0 899.7n {vdd} 1299.5n {vdd} 1299.7n 0 2099.5n 0 2099.7n {vdd} 2499.5n {vdd} 2499.7n 0 3299.5n 0 3299.7n {vdd})
 RDUP dup_src dup 1k
-VDMID dmid_src 0 pwl(0 0 399.5n 0 399.7n {vdd} 799.5n {vdd} 799.7n 0 1599.5n 0 1599.7n {vdd} 1999.5n {vdd} 1999.7n 0 2799.5n 0 2799.7n {vdd} 3199.5n {vdd} 3199.7n 0)
+VDMID dmid_src 0 pwl(0 0 499.5n 0 499.7n {vdd} 899.5n {vdd} 899.7n 0 1699.5n 0 1699.7n {vdd} 2099.5n {vdd} 2099.7n 0 2899.5n 0 2899.7n {vdd} 3299.5n {vdd} 3299.7n 0)
 RDMID dmid_src dmid 1k
-VDDN ddn_src 0 pwl(0 {vdd} 399.5n {vdd} 399.7n 0 1199.5n 0 1199.7n {vdd} 1599.5n {vdd} 1599.7n 0 2399.5n 0 2399.7n {vdd} 2799.5n {vdd} 2799.7n 0)
+VDDN ddn_src 0 pwl(0 {vdd} 499.5n {vdd} 499.7n 0 1299.5n 0 1299.7n {vdd} 1699.5n {vdd} 1699.7n 0 2499.5n 0 2499.7n {vdd} 2899.5n {vdd} 2899.7n 0)
 RDDN ddn_src ddn 1k
 
 * trim code, changed while stage 1 samples
-VT3 trim3_src 0 pwl(0 0 1199.5n 0 1199.7n {vdd})
+VT3 trim3_src 0 pwl(0 0 1299.5n 0 1299.7n {vdd})
 RT3 trim3_src trim3 1k
-VT2 trim2_src 0 pwl(0 0 2399.5n 0 2399.7n {vdd})
+VT2 trim2_src 0 pwl(0 0 2499.5n 0 2499.7n {vdd})
 RT2 trim2_src trim2 1k
-VT1 trim1_src 0 pwl(0 0 2399.5n 0 2399.7n {vdd})
+VT1 trim1_src 0 pwl(0 0 2499.5n 0 2499.7n {vdd})
 RT1 trim1_src trim1 1k
-VT0 trim0_src 0 pwl(0 0 2399.5n 0 2399.7n {vdd})
+VT0 trim0_src 0 pwl(0 0 2499.5n 0 2499.7n {vdd})
 RT0 trim0_src trim0 1k
 
 XDUT vdd 0 vinp vinn voutp voutn vcm vrefp vrefn ph1 ph2 dup dmid ddn iramp1 izcd1 trim3 trim2 trim1 trim0 mdac_cmff
@@ -69,46 +70,47 @@ CL3N l2outn 0 430f
 .control
 set num_threads=1
 save vdd voutp voutn xdut.xp xdut.yp xdut.xn xdut.yn xdut.zp xdut.zn xdut.en2p xdut.en2n xdut.cg1p xdut.cg1n xdut.cg2p xdut.cg2n xdut.vcasp xdut.vcasn
-tran 0.1n 3600n 0 0.1n
+tran 0.1n 3700n 0 0.1n
 
-let vd = vector(36)*0
+let vd = vector(37)*0
 let vd[0] = -0.75
-let vd[1] = -0.6
-let vd[2] = -0.45
-let vd[3] = -0.3
-let vd[4] = -0.15
-let vd[5] = -0.05
-let vd[6] = 0.05
-let vd[7] = 0.15
-let vd[8] = 0.3
-let vd[9] = 0.45
-let vd[10] = 0.6
-let vd[11] = 0.75
-let vd[12] = -0.75
-let vd[13] = -0.6
-let vd[14] = -0.45
-let vd[15] = -0.3
-let vd[16] = -0.15
-let vd[17] = -0.05
-let vd[18] = 0.05
-let vd[19] = 0.15
-let vd[20] = 0.3
-let vd[21] = 0.45
-let vd[22] = 0.6
-let vd[23] = 0.75
-let vd[24] = -0.75
-let vd[25] = -0.6
-let vd[26] = -0.45
-let vd[27] = -0.3
-let vd[28] = -0.15
-let vd[29] = -0.05
-let vd[30] = 0.05
-let vd[31] = 0.15
-let vd[32] = 0.3
-let vd[33] = 0.45
-let vd[34] = 0.6
-let vd[35] = 0.75
-let res = vector(36)*0
+let vd[1] = -0.75
+let vd[2] = -0.6
+let vd[3] = -0.45
+let vd[4] = -0.3
+let vd[5] = -0.15
+let vd[6] = -0.05
+let vd[7] = 0.05
+let vd[8] = 0.15
+let vd[9] = 0.3
+let vd[10] = 0.45
+let vd[11] = 0.6
+let vd[12] = 0.75
+let vd[13] = -0.75
+let vd[14] = -0.6
+let vd[15] = -0.45
+let vd[16] = -0.3
+let vd[17] = -0.15
+let vd[18] = -0.05
+let vd[19] = 0.05
+let vd[20] = 0.15
+let vd[21] = 0.3
+let vd[22] = 0.45
+let vd[23] = 0.6
+let vd[24] = 0.75
+let vd[25] = -0.75
+let vd[26] = -0.6
+let vd[27] = -0.45
+let vd[28] = -0.3
+let vd[29] = -0.15
+let vd[30] = -0.05
+let vd[31] = 0.05
+let vd[32] = 0.15
+let vd[33] = 0.3
+let vd[34] = 0.45
+let vd[35] = 0.6
+let vd[36] = 0.75
+let res = vector(37)*0
 let half = v(vdd)[0]/2
 let last = length(time) - 1
 let prev = last - 1
@@ -120,8 +122,8 @@ let kick_worst = 1
 let ratio_worst = 100
 let loop_worst = 0
 let loop_fine_worst = 0
-let k = 0
-while k < 36
+let k = 1
+while k < 37
   let ta = 100n*k + 51n
   let tb = 100n*k + 99n
   let te = 100n*k + 98.5n
@@ -217,9 +219,9 @@ end
 * local slopes between neighbours inside each sub-range
 let gain_lo = 100
 let gain_hi = -100
-let i = 0
-while i < 35
-  if (i % 4) < 2.5
+let i = 1
+while i < 36
+  if ((i - 1) % 4) < 2.5
     let slope = (res[i+1] - res[i])/(vd[i+1] - vd[i])
     let gain_lo = (gain_lo + slope - abs(gain_lo - slope))/2
     let gain_hi = (gain_hi + slope + abs(gain_hi - slope))/2

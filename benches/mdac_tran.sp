@@ -29,18 +29,19 @@ IRAMP2 iramp2 0 10u
 IZCD2 vdd izcd2 10u
 
 * one input a cycle: differential 0.05, 0.5, -0.5, 0.75 and -0.75 V at 0.9 V common mode,
-* then 0.1 V at 0.8 V and -0.1 V at 1.0 V
-VINP vinp_src 0 pwl(0 0.925 99.5n 0.925 99.7n 1.15 199.5n 1.15 199.7n 0.65 299.5n 0.65 299.7n 1.275 399.5n 1.275 399.7n 0.525 499.5n 0.525 499.7n 0.85 599.5n 0.85 599.7n 0.95)
+* then 0.1 V at 0.8 V and -0.1 V at 1.0 V. The first cycle repeats the first input and is not
+* measured, because the load stage starts from an arbitrary state.
+VINP vinp_src 0 pwl(0 0.925 199.5n 0.925 199.7n 1.15 299.5n 1.15 299.7n 0.65 399.5n 0.65 399.7n 1.275 499.5n 1.275 499.7n 0.525 599.5n 0.525 599.7n 0.85 699.5n 0.85 699.7n 0.95)
 RINP vinp_src vinp 50
-VINN vinn_src 0 pwl(0 0.875 99.5n 0.875 99.7n 0.65 199.5n 0.65 199.7n 1.15 299.5n 1.15 299.7n 0.525 399.5n 0.525 399.7n 1.275 499.5n 1.275 499.7n 0.75 599.5n 0.75 599.7n 1.05)
+VINN vinn_src 0 pwl(0 0.875 199.5n 0.875 199.7n 0.65 299.5n 0.65 299.7n 1.15 399.5n 1.15 399.7n 0.525 499.5n 0.525 499.7n 1.275 599.5n 1.275 599.7n 0.75 699.5n 0.75 699.7n 1.05)
 RINN vinn_src vinn 50
 
 * sub-ADC decisions for each input
-VDUP dup_src 0 pwl(0 0 99.5n 0 99.7n {vdd} 199.5n {vdd} 199.7n 0 299.5n 0 299.7n {vdd} 399.5n {vdd} 399.7n 0)
+VDUP dup_src 0 pwl(0 0 199.5n 0 199.7n {vdd} 299.5n {vdd} 299.7n 0 399.5n 0 399.7n {vdd} 499.5n {vdd} 499.7n 0)
 RDUP dup_src dup 1k
-VDMID dmid_src 0 pwl(0 {vdd} 99.5n {vdd} 99.7n 0 499.5n 0 499.7n {vdd})
+VDMID dmid_src 0 pwl(0 {vdd} 199.5n {vdd} 199.7n 0 599.5n 0 599.7n {vdd})
 RDMID dmid_src dmid 1k
-VDDN ddn_src 0 pwl(0 0 199.5n 0 199.7n {vdd} 299.5n {vdd} 299.7n 0 399.5n 0 399.7n {vdd} 499.5n {vdd} 499.7n 0)
+VDDN ddn_src 0 pwl(0 0 299.5n 0 299.7n {vdd} 399.5n {vdd} 399.7n 0 499.5n 0 499.7n {vdd} 599.5n {vdd} 599.7n 0)
 RDDN ddn_src ddn 1k
 
 * mid trim code 1000
@@ -65,24 +66,25 @@ CL3N l2outn 0 430f
 .control
 set num_threads=1
 save vdd voutp voutn xdut.xp xdut.yp xdut.xn xdut.yn xdut.zp xdut.zn xdut.en2p xdut.en2n xdut.cg1p xdut.cg1n xdut.cg2p xdut.cg2n xdut.vcasp xdut.vcasn
-tran 0.1n 700n 0 0.1n
+tran 0.1n 800n 0 0.1n
 
 * inputs and ideal DAC levels
-let vd = vector(7)*0
+let vd = vector(8)*0
 let vd[0] = 0.05
-let vd[1] = 0.5
-let vd[2] = -0.5
-let vd[3] = 0.75
-let vd[4] = -0.75
-let vd[5] = 0.1
-let vd[6] = -0.1
-let vdac = vector(7)*0
-let vdac[1] = 0.4
-let vdac[2] = -0.4
-let vdac[3] = 0.4
-let vdac[4] = -0.4
-let res = vector(7)*0
-let cm = vector(7)*0
+let vd[1] = 0.05
+let vd[2] = 0.5
+let vd[3] = -0.5
+let vd[4] = 0.75
+let vd[5] = -0.75
+let vd[6] = 0.1
+let vd[7] = -0.1
+let vdac = vector(8)*0
+let vdac[2] = 0.4
+let vdac[3] = -0.4
+let vdac[4] = 0.4
+let vdac[5] = -0.4
+let res = vector(8)*0
+let cm = vector(8)*0
 let err_worst = 0
 let half = v(vdd)[0]/2
 let last = length(time) - 1
@@ -95,8 +97,8 @@ let kick_worst = 1
 let ratio_worst = 100
 let loop_worst = 0
 let loop_fine_worst = 0
-let k = 0
-while k < 7
+let k = 1
+while k < 8
   let ta = 100n*k + 51n
   let tb = 100n*k + 99n
   let te = 100n*k + 98.5n
@@ -188,7 +190,7 @@ while k < 7
   echo "transfer $&k: edges $&edges_p $&edges_n, residue $&res_diff V, common mode $&res_cm V, error $&err V, coarse overshoot $&os_p $&os_n V, kick $&kick_p $&kick_n V"
   let res[k] = res_diff
   let cm[k] = res_cm
-  if k < 5
+  if k < 6
     let err_worst = (err_worst + abs(err) + abs(err_worst - abs(err)))/2
   end
   let k = k + 1
@@ -199,9 +201,8 @@ let os_coarse_mv = 1000*os_worst
 let kick_mv = 1000*kick_worst
 let kick_over_os = ratio_worst
 let loop_delay_ns = 1e9*loop_worst
-let loop_delay_fine_ns = 1e9*loop_fine_worst
 let residue_error_mv = 1000*err_worst
-let cm_shift_mv = 1000*(cm[5] - cm[6])
+let cm_shift_mv = 1000*(cm[6] - cm[7])
 print phase_faults residue_error_mv cm_shift_mv
 if os_worst > -0.5
   print os_coarse_mv kick_mv kick_over_os
@@ -209,8 +210,6 @@ end
 if loop_worst > 0
   print loop_delay_ns
 end
-if loop_fine_worst > 0
-  print loop_delay_fine_ns
-end
+
 .endc
 .end

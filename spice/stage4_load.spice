@@ -12,22 +12,22 @@ xn VDD VSS VINN VCM PHS PHSB PHT stage4_half
 
 * one input: C1 (4 Cu) and the two CMFF halves' share (2 x 2 Cu) behind the same input TG
 .subckt stage4_half VDD VSS VIN VCM PHS PHSB PHT
-* input TG, as in mdac_cmff
-XMNT VIN PHS B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPT VIN PHSB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input TG, the four 4/8 TGs of mdac_cmff (C1a, C1b, both CMFF halves) lumped
+XMNT VIN PHS B VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPT VIN PHSB B VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * bottom plates to VCM while stage 4 would transfer
-XMNB B PHT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* top plates held at VCM while sampling
-XMNX T PHS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB B PHT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* top plates held at VCM while sampling, 40/0.15 as the X and Y resets, which carry the ramp current
+XMNX T PHS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 8 Cu: C1 200 fF plus 2 x 100 fF of CMFF Cs
-XC1 T B sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XC2 T B sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XC3 T B sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XC4 T B sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XC5 T B sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XC6 T B sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XC7 T B sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XC8 T B sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC1 T B sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2 T B sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC3 T B sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC4 T B sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC5 T B sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC6 T B sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC7 T B sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC8 T B sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * wire estimates
 Cw_b B VSS 5f
 Cw_t T VSS 8f

@@ -26,6 +26,7 @@ STAGES = {"xs1": "ph2", "xs2": "ph1", "xs3": "ph2"}
 PHASE_RISE = {"ph1": 2e-9, "ph2": 52e-9}
 HIGH_TIME = 48e-9
 PROBES = ["x", "y", "z", "en2", "kick"]
+KICK_MARGIN = 1.25
 
 
 class BenchError(RuntimeError):
@@ -136,8 +137,10 @@ class Checks:
             raise BenchError("no transfer was checked")
         if not self.overshoots:
             raise BenchError("no transfer had a sound kick, so there is no overshoot to give")
-        return {"phase_faults": self.phase_faults, "os_coarse_mv": max(self.overshoots) * 1e3,
-                "kick_mv": min(self.kicks) * 1e3}
+        overshoot, kick = max(self.overshoots), min(self.kicks)
+        # K must exceed the coarse overshoot at X by 25%, so its excess over 1.25 times the overshoot is >= 0
+        return {"phase_faults": self.phase_faults, "os_coarse_mv": overshoot * 1e3, "kick_mv": kick * 1e3,
+                "kick_excess_mv": (kick - KICK_MARGIN * overshoot) * 1e3}
 
 
 class Converter:

@@ -74,3 +74,9 @@ def test_missing_and_garbled_files_fail(tmp_path):
     (tmp_path / "short.txt").write_text("time v(xadc.xs1.xmdac.xp)\n0 1\n1 1\n2 1\n")
     with pytest.raises(BenchError):
         check(tmp_path / "short.txt", VDD, 2 * PERIOD)
+
+
+@pytest.mark.parametrize("overshoot, excess", [(0.02, 70 - 25), (0.06, 70 - 75)])
+def test_kick_excess_is_the_kick_less_one_and_a_quarter_overshoots(tmp_path, overshoot, excess):
+    write(tmp_path / "p.txt", overshoots={"xs1p": overshoot})
+    assert check(tmp_path / "p.txt", VDD, 2 * PERIOD)["kick_excess_mv"] == pytest.approx(excess, abs=0.7)
