@@ -14,7 +14,7 @@ STANDIN = PROJECT / "tests" / "cases" / "standin_adc.spice"
 # transition lies at +7.3 mV before trim and the search ends at code 11, 1.3 mV. Its P half overshoots
 # by 40 mV and kicks by 70 mV, its N half by 34.5 mV and 60 mV.
 EXPECTED = {"pretrim_mv": 7.3, "trimmed_mv": 1.3, "trim_code": 11, "phase_faults": 0,
-            "os_coarse_mv": 40.0, "kick_mv": 60.0}
+            "os_coarse_mv": 40.0, "kick_mv": 60.0, "kick_excess_mv": 60.0 - 1.25 * 40.0}
 
 
 @pytest.fixture(scope="module")
