@@ -1,7 +1,9 @@
 Design notes
 ============
 
-This page explains where the circuits differ from the plan and why. The plan's operation holds: each half of a
+This page explains where the circuits differ from the plan and why. Its figures are schematic figures from hand
+runs of the block benches during design (``benches/mdac_tran.sp``, ``benches/strongarm_cm.sp`` and the bias
+benches), unless a sign-off run is named. The plan's operation holds: each half of a
 stage samples onto C1 = C1a + C1b (4 Cu, Cu = 50 fF cap_mim_m3_1) with C2 = 2 Cu reset, then transfers with a
 preset, a coarse ramp I1 and a fine ramp I2, each stopped by a ZCD edge. The CMFF node Y of a half settles to
 (5/3) VCM - (2/3) Vin_cm less the kick K, and the first ZCD edge returns it to V_cmff.
