@@ -107,7 +107,8 @@ All figures are from the schematic, in one sign-off run of this version (``signo
      - met
 
 The code, offset and common-mode misses share one cause: 4 to 83 transfers a run lose their fine phase, because
-the edge-counting latches of ``phase_ctl`` arm early (``doc/failures/mdac-09-en2-glitch.rst``). The gain misses
+the converter benches' 1 ns maximum step lets ngspice step over a whole ZCD event
+(``doc/failures/mdac-09-lost-fine-phases.rst``). The stage benches at 0.1 ns show none on the same circuit. The gain misses
 at ss_cold come from unequal reset injection at X and Y (``doc/failures/mdac-08-reset-injection-ss.rst``).
 Power excludes the correction logic, which draws nothing in d_cosim; its share is to be added from the routed
 logic.

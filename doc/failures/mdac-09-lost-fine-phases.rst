@@ -1,0 +1,21 @@
+Lost fine phases in the whole-converter runs (open)
+===================================================
+
+Symptom: in the whole-converter runs of the sign-off run, 4 to 83 transfers a run made only one ZCD edge. KICK
+rose, but EN2 never started the fine source, so the residue ended about 120 mV low in common mode and the codes
+were off by up to 6 LSB. The stage bench ``gain1`` (0.1 ns maximum step) showed no such transfer.
+
+Cause: the time step, not the circuit. ``benches/mdac_tran.sp`` at tt on the same circuit gives no phase fault
+with its 0.1 ns maximum step, and 6 in 14 half-transfers with the 1 ns maximum step of the converter benches
+(hand runs, schematic). In a faulty transfer of the 1 ns run, ngspice took one 0.8 ns step across the whole
+ZCD event: at the next time point KICK, EN2 and ARM were already high and Z low again, so the Newton solution
+landed in a state of the latch network that the circuit never passes through, and the second edge found the
+fine phase already counted.
+
+Attempt 1 looked for a logic hazard first: EN2 took KICK through an inverter of its own instead of the kick
+latch's inner node. On a copy of the project, cm3 at tt (input common mode 0.9 V, 1 ns step) then showed 6 lost
+fine phases instead of 9, so that change is not the cure and is not in the circuit.
+
+Fix, not yet applied: the converter benches need a maximum step near 0.1 ns during transfers. That costs about
+two to three times the time points, so it has to come with a leaner transistor count (the phase_ctl latches and
+the comparators) to keep the sign-off run inside CI's time.

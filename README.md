@@ -55,8 +55,9 @@ Project rows from the design review, same run:
 | flash_threshold_error | 40 mV at most | 23.7 mV | ff_hot | met |
 | zcd_residual_offset (stretch) | none | -8.0 to -5.5 mV | tt, three samples | reported |
 
-The phase faults are transfers that lose their fine phase. Their cause is a glitch on EN2 (see
-`doc/failures/mdac-09-en2-glitch.rst`), and they also cause the code, offset and common-mode misses.
+The phase faults are transfers that lose their fine phase, and they also cause the code, offset and
+common-mode misses. They come from the 1 ns maximum step of the converter benches, over which ngspice can
+step across a whole ZCD event; the same circuit at 0.1 ns shows none (`doc/failures/mdac-09-lost-fine-phases.rst`).
 Every missed row stands on `signoff/pending` with its reason.
 
 ## Set-up and use
