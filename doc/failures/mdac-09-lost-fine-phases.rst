@@ -6,7 +6,7 @@ rose, but EN2 never started the fine source, so the residue ended about 120 mV l
 were off by up to 6 LSB. The stage bench ``gain1`` (0.1 ns maximum step) showed no such transfer.
 
 Cause: the time step, not the circuit. ``benches/mdac_tran.sp`` at tt on the same circuit gives no phase fault
-with its 0.1 ns maximum step, and 6 in 14 half-transfers with the 1 ns maximum step of the converter benches
+with its 0.1 ns maximum step, and faults in 6 of its 7 checked transfers with the 1 ns maximum step of the converter benches
 (hand runs, schematic). In a faulty transfer of the 1 ns run, ngspice took one 0.8 ns step across the whole
 ZCD event: at the next time point KICK, EN2 and ARM were already high and Z low again, so the Newton solution
 landed in a state of the latch network that the circuit never passes through, and the second edge found the
