@@ -92,3 +92,24 @@ def test_scheduler_stops_a_search_that_never_ends():
 
     with pytest.raises(SearchError):
         Scheduler(Pipeline(step_at(0)), max_slots=30).run({"a": endless()})
+
+
+@pytest.mark.parametrize("probes", [2, 3])
+@pytest.mark.parametrize("transition", [7.3e-3, -12.1e-3, 60e-3])
+def test_transition_with_several_probes_a_step(probes, transition):
+    found, _ = run({"a": transition_search(MID_TRIM, probes=probes)}, step_at(transition))
+    assert abs(found["a"] - transition) <= 0.25e-3 + 1e-12
+
+
+@pytest.mark.parametrize("chunk", [1, 2, 3, 4])
+def test_trim_search_gives_the_same_code_in_any_step_size(chunk):
+    for transition, expected in [(7.3e-3, 11), (-7.3e-3, 4), (40e-3, 15), (-40e-3, 0)]:
+        found, _ = run({"trim": trim_search(chunk=chunk)}, step_at(transition, 2e-3))
+        assert found["trim"] == expected
+
+
+def test_searches_refuse_empty_steps():
+    with pytest.raises(SearchError):
+        run({"a": transition_search(MID_TRIM, probes=0)}, step_at(0.0))
+    with pytest.raises(SearchError):
+        run({"trim": trim_search(chunk=0)}, step_at(0.0))
