@@ -16,6 +16,11 @@ Attempt 1 looked for a logic hazard first: EN2 took KICK through an inverter of 
 latch's inner node. On a copy of the project, cm3 at tt (input common mode 0.9 V, 1 ns step) then showed 6 lost
 fine phases instead of 9, so that change is not the cure and is not in the circuit.
 
-Fix, not yet applied: the converter benches need a maximum step near 0.1 ns during transfers. That costs about
-two to three times the time points, so it has to come with a leaner transistor count (the phase_ctl latches and
-the comparators) to keep the sign-off run inside CI's time.
+Check of the cause: a copy of the project with a 0.2 ns maximum step in ``benches/cm3.sp`` ran cm3 at tt with
+input common mode 0.9 V (``signoff sim signoff/vinca.toml cm3 --corner tt --at vin_cm=0.9``, schematic). It
+gave no phase fault, and the third-stage residue common mode was 0.9141 to 0.9145 V over all eight conversions,
+where the 1 ns run gave 9 faults and 0.790 to 0.914 V. It took 14 minutes, about a fifth longer than the 1 ns run
+on the same loaded machine.
+
+Fix, not yet applied: every converter bench (``benches/converter.sp``, ``cm3``, ``power``, ``demo``) takes a
+0.2 ns maximum step. The change moves every converter figure, so it waits for a sign-off run of its own.
