@@ -55,6 +55,17 @@ Pins
 The analog macro ``vinca_adc`` brings out the raw decisions (S1H, S1L, S2H, S2L, S3H, S3L and F1 to F7), and
 ``vinca_correct`` turns them into D.
 
+Operation
+---------
+
+.. image:: plots/transfer.png
+
+One transfer of stage 1's P half at tt (input common mode 0.8 V, from the cm3 sign-off run, schematic). The
+output is preset to ground for the first 3 ns while X settles below Y - K. The coarse source ramps X up until
+the first ZCD edge near 10 ns, KICK returns Y to V_cmff, the fine source ramps X again, and the second edge near
+19.5 ns stops it with X a few millivolts above Y. ``doc/plots/plot_transfer.py`` draws it from that run's probe
+file.
+
 Performance
 -----------
 

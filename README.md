@@ -108,4 +108,4 @@ then found by bisection to 0.5 mV at the corner's supply and temperature, at the
 | tester/ | the Python tester and the transfer checks |
 | tests/ | pytest tests of every measurement; `tests/cases/` holds the small decks and the behavioural stand-in they use |
 | signoff/ | `vinca.toml`, the locked limits copy `vinca.limits.toml`, and the open items `pending` |
-| doc/ | datasheet, design review table, design notes, CPU time, one note for each design failure under `doc/failures/` |
+| doc/ | datasheet, design review table, design notes, CPU time, one note for each design failure under `doc/failures/`, plots and their generators under `doc/plots/` |
