@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and arithmetic alone. Each case below failed
-the plan as first written, and the design was changed to cover it. The last column names the bench or run
-that shows the case in this project. Benches named there are configured in ``signoff/vinca.toml`` and
+the plan as first written, and the design was changed to cover it. The figures in the failing-case column are
+the reviewers' arithmetic on the plan, not simulations. The last column names the bench or run that shows the
+case in this project. Benches named there are configured in ``signoff/vinca.toml`` and
 print their figures at every corner unless the row says otherwise.
 
 .. list-table::

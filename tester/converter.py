@@ -29,6 +29,11 @@ PROBES = ["x", "y", "z", "en2", "kick"]
 KICK_MARGIN = 1.25
 
 
+def probe_name(stage, probe, side):
+    """The net of a stage's mdac_cmff probe inside the converter bench, such as xadc.xs1.xmdac.zp."""
+    return f"xadc.{stage}.xmdac.{probe}{side}"
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -283,7 +288,7 @@ def pipeline_checks(time, vector, vdd, first):
         windows = [(start, start + HIGH_TIME) for start in starts
                    if start >= first and start + HIGH_TIME + 1e-9 <= end_time]
         for side in "pn":
-            half = {probe: vector(f"xadc.{stage}.xmdac.{probe}{side}") for probe in PROBES}
+            half = {probe: vector(probe_name(stage, probe, side)) for probe in PROBES}
             result = waves.transfer_checks(time, half, windows, vdd)
             faults += result[0]
             overshoots += result[1]

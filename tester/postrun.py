@@ -6,14 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .converter import PERIOD, PROBES, STAGES, Checks, BenchError, pipeline_checks, print_figures
+from .converter import PERIOD, PROBES, STAGES, Checks, BenchError, pipeline_checks, print_figures, probe_name
 from .waves import WaveformError
 
 PROBE_FILE = "phase_probes.txt"
 
 
 def probe_names():
-    return [f"xadc.{stage}.xmdac.{probe}{side}" for stage in STAGES for side in "pn" for probe in PROBES]
+    return [probe_name(stage, probe, side) for stage in STAGES for side in "pn" for probe in PROBES]
 
 
 def read_probes(path):
