@@ -26,7 +26,7 @@ save v(xadc.xs2.xmdac.xn) v(xadc.xs2.xmdac.yn) v(xadc.xs2.xmdac.zn) v(xadc.xs2.x
 save v(xadc.xs3.xmdac.xp) v(xadc.xs3.xmdac.yp) v(xadc.xs3.xmdac.zp) v(xadc.xs3.xmdac.en2p) v(xadc.xs3.xmdac.kickp)
 save v(xadc.xs3.xmdac.xn) v(xadc.xs3.xmdac.yn) v(xadc.xs3.xmdac.zn) v(xadc.xs3.xmdac.en2n) v(xadc.xs3.xmdac.kickn)
 save v(xadc.o3p) v(xadc.o3n)
-tran 0.1n 1000n 0 1n
+tran 0.1n 1000n 0 0.2n
 let cm3 = (v(xadc.o3p) + v(xadc.o3n)) / 2
 let k = 1
 let cmmax = 0

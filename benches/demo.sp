@@ -15,7 +15,7 @@ vinn inn_drive 0 pwl(0 0.9 210n 0.9 211n {0.9-vd2/2} 310n {0.9-vd2/2} 311n {0.9-
 * sample k is in D from the PH1 rising edge three cycles later
 .control
 set num_threads=1
-tran 0.1n 1120n 0 1n
+tran 0.1n 1120n 0 0.2n
 compose ideal values 0 0 8 20 28 32 40 52 62
 let k = 2
 while k < 9

@@ -23,7 +23,7 @@ save v(xadc.xs2.xmdac.xn) v(xadc.xs2.xmdac.yn) v(xadc.xs2.xmdac.zn) v(xadc.xs2.x
 save v(xadc.xs3.xmdac.xp) v(xadc.xs3.xmdac.yp) v(xadc.xs3.xmdac.zp) v(xadc.xs3.xmdac.en2p) v(xadc.xs3.xmdac.kickp)
 save v(xadc.xs3.xmdac.xn) v(xadc.xs3.xmdac.yn) v(xadc.xs3.xmdac.zn) v(xadc.xs3.xmdac.en2n) v(xadc.xs3.xmdac.kickn)
 save i(vsupply) i(vcm_source) i(vrefp_source) i(vrefn_source) supply_source
-tran 0.1n 900n 0 1n
+tran 0.1n 900n 0 0.2n
 let psup = -i(vsupply) * v(supply_source)
 let pref = -(i(vcm_source) * 0.9 + i(vrefp_source) * 1.3 + i(vrefn_source) * 0.5)
 meas tran psupply avg psup from=100n to=900n

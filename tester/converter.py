@@ -12,6 +12,8 @@ from .search import MID_TRIM, TRIM_BITS, Scheduler, SearchError
 from .session import Session, SimulationError
 
 PERIOD = 100e-9
+# a longer step lets ngspice cross a whole ZCD event (first Z pulse 1.5 to 1.7 ns) and lose a fine phase
+MAX_STEP = 0.2e-9
 APPLY = 10e-9
 READ = 8e-9
 LATENCY = 3
@@ -243,7 +245,7 @@ class Transient:
         halt = slot * PERIOD + APPLY
         if not self.started:
             first = len(self.session.lines)
-            self.session.transient(0.1e-9, (MAX_SLOTS + LATENCY + 2) * PERIOD, 1e-9, halt)
+            self.session.transient(0.1e-9, (MAX_SLOTS + LATENCY + 2) * PERIOD, MAX_STEP, halt)
             self.started = True
             seen = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", "\n".join(self.session.lines[first:]))]
             if not seen or abs(seen[-1] - self.temp) > 0.01:

@@ -8,4 +8,5 @@ Cause: numerical, from the integration of a weakly held latch node. It shows tha
 little margin.
 
 Fix: the stage benches use trapezoidal integration with a 0.1 ns maximum step. The latch itself is still to be
-made stronger, so that the converter benches, which allow 1 ns steps, cannot be affected.
+made stronger. The converter benches take 0.2 ns steps, which the lost fine phases of the whole converter
+showed to be needed there too.

@@ -1,5 +1,5 @@
-Lost fine phases in the whole-converter runs (open)
-===================================================
+Lost fine phases in the whole-converter runs
+============================================
 
 Symptom: in the whole-converter runs of the sign-off run, 4 to 83 transfers a run made only one ZCD edge. KICK
 rose, but EN2 never started the fine source, so the residue ended about 120 mV low in common mode and the codes
@@ -22,5 +22,11 @@ gave no phase fault, and the third-stage residue common mode was 0.9141 to 0.914
 where the 1 ns run gave 9 faults and 0.790 to 0.914 V. It took 14 minutes, about a fifth longer than the 1 ns run
 on the same loaded machine.
 
-Fix, not yet applied: every converter bench (``benches/converter.sp``, ``cm3``, ``power``, ``demo``) takes a
-0.2 ns maximum step. The change moves every converter figure, so it waits for a sign-off run of its own.
+Fix: every converter bench (the tester's transients, ``cm3``, ``power`` and ``demo``) takes a 0.2 ns maximum
+step, and the sign-off option line sets ``xtrtol=7``, because ngspice drops trtol to 1 in any deck with XSPICE
+devices and the logic's bridges are such devices. ``signoff sim signoff/vinca.toml codes --corner tt`` on the
+schematic then gave 0 LSB, trim code 1000 and 3 phase faults over 30 cycles, in 21 minutes on an idle core
+(the 1 ns run gave 4 LSB and 48 faults).
+
+Still open: the 3 faulty transfers at tt, and those at the other corners, which the 0.2 ns step does not
+remove. Their rows stay on ``signoff/pending`` with the figures of the sign-off run.
