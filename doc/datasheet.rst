@@ -60,7 +60,8 @@ Operation
 
 .. image:: plots/transfer.png
 
-One transfer of stage 1's P half at tt (input common mode 0.8 V, from the cm3 sign-off run, schematic). The
+One transfer of stage 1's P half at tt (input common mode 0.8 V, from the cm3 run of the sign-off run of
+commit 7a32b92, schematic). The
 output is preset to ground for the first 3 ns while X settles below Y - K. The coarse source ramps X up until
 the first ZCD edge near 10 ns, KICK returns Y to V_cmff, the fine source ramps X again, and the second edge near
 19.5 ns stops it with X a few millivolts above Y. ``doc/plots/plot_transfer.py`` draws it from that run's probe
@@ -69,8 +70,8 @@ file.
 Performance
 -----------
 
-All figures are from the schematic, in one sign-off run of this version (``signoff run signoff/vinca.toml``,
-76 minutes on 8 cores). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V,
+All figures are from the schematic, in one ``signoff run signoff/vinca.toml`` of commit 7a32b92 by ``.ci/run``
+on a clean clone (58 minutes on 8 cores). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V,
 125 C, passives low). Offset rows carry three mismatch samples at each corner.
 
 .. list-table::
@@ -82,31 +83,31 @@ All figures are from the schematic, in one sign-off run of this version (``signo
      - status
    * - offset after trim
      - within +-12 mV
-     - -1.25 to 13.75 mV
+     - -0.25 to 13.75 mV
      - missed at ss_cold sample 2
    * - offset before trim
      - reported
-     - 6.25 to 23.75 mV
+     - 4.75 to 24.25 mV
      -
    * - code error at 16 DC inputs, tt
      - 1 LSB
-     - 4 LSB
-     - missed
+     - 0 LSB
+     - met
    * - code error at 16 DC inputs, every corner
      - 1 LSB
-     - 4 to 6 LSB
-     - missed
+     - 0 LSB at tt and ff_hot, 5 LSB at ss_cold
+     - missed at ss_cold
    * - third-stage residue common mode
      - 0.84 to 0.96 V
-     - 0.677 to 0.914 V
+     - 0.787 to 0.915 V
      - high side met, low side missed
    * - first-stage residue gain
      - 1.98 to 2.02
-     - 1.951 to 1.989 at tt, 0.817 to 2.562 at ss_cold
+     - 1.951 to 1.991 at tt, 1.948 to 1.989 at ff_hot, 0.817 to 2.562 at ss_cold
      - missed
    * - power at 10 MS/s, tt
      - 1.5 mW
-     - 0.949 mW (0.912 mW from VDD, the rest from the references)
+     - 0.953 mW (0.917 mW from VDD, the rest from the references)
      - met
    * - bias start-up, smallest reference current
      - 5 uA
@@ -117,9 +118,13 @@ All figures are from the schematic, in one sign-off run of this version (``signo
      - 59.6 deg
      - met
 
-The code, offset and common-mode misses share one cause: 4 to 83 transfers a run lose their fine phase, because
-the converter benches' 1 ns maximum step lets ngspice step over a whole ZCD event
-(``doc/failures/mdac-09-lost-fine-phases.rst``). The stage benches at 0.1 ns show none on the same circuit. The gain misses
-at ss_cold come from unequal reset injection at X and Y (``doc/failures/mdac-08-reset-injection-ss.rst``).
+The converter benches take a 0.2 ns maximum step, since a 1 ns step let ngspice step over whole ZCD events
+(``doc/failures/mdac-09-lost-fine-phases.rst``). With it, tt and ff_hot convert every code exactly, and the
+misses left are at ss_cold, where 15 to 64 transfers a converter run still lose their fine phase. The review of
+the first cut (Circuit, R1 and R7) traced them with stage decks at ss_cold: the top-plate and bottom-plate resets
+are weak NMOS switches in subthreshold at that corner, and stage 3's ramps run about 25% slow, so it runs out of
+its phase. The same resets leave a memory of the previous residue in stage 1, which gives the gain of 0.817 and
+2.562 at ss_cold. The gain of 1.95 at tt and ff_hot is the fine source's output resistance (R3). The trimmed
+offset misses because the trim's range is smaller than the pre-trim offsets, which are all positive (R2 and R4).
 Power excludes the correction logic, which draws nothing in d_cosim; its share is to be added from the routed
 logic.

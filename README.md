@@ -25,20 +25,20 @@ tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
 resistors and capacitors low). Each figure names the run that made it. `signoff run signoff/vinca.toml` writes the
 whole table to `build/signoff/vinca/spec/table.md`.
 
-The figures below come from one `signoff run signoff/vinca.toml` of this commit on a clean clone
-(8 cores, 76 minutes), all on the schematic.
+The figures below come from one `signoff run signoff/vinca.toml` of commit 7a32b92, made by `.ci/run` on a
+clean clone (8 cores, 58 minutes), all on the schematic.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| offset_trimmed | within +-12 mV | 13.75 mV | ss_cold sample 2 (nine runs: -1.25 to 13.75 mV) | missed |
-| offset_pretrim (beside it) | none | 6.25 to 23.75 mV | nine runs | reported |
-| codes_tt | 1 LSB | 4 LSB | tt | missed |
-| codes | 1 LSB | 6 LSB | ff_hot | missed |
-| residue_cm_high | 0.96 V at most | 0.914 V | tt, input common mode 0.8 V | met |
-| residue_cm_low | 0.84 V at least | 0.677 V | ff_hot, input common mode 0.8 V | missed |
-| s1_gain_min | 1.98 at least | 0.817 (1.951 at tt) | ss_cold | missed |
-| s1_gain_max | 2.02 at most | 2.562 (1.989 at tt) | ss_cold | missed |
-| power | 1.5 mW at most | 0.949 mW | tt | met |
+| offset_trimmed | within +-12 mV | 13.75 mV | ss_cold sample 2 (nine runs: -0.25 to 13.75 mV) | missed |
+| offset_pretrim (beside it) | none | 4.75 to 24.25 mV | nine runs | reported |
+| codes_tt | 1 LSB | 0 LSB | tt | met |
+| codes | 1 LSB | 5 LSB (0 at tt and ff_hot) | ss_cold | missed |
+| residue_cm_high | 0.96 V at most | 0.915 V | tt, input common mode 1.0 V | met |
+| residue_cm_low | 0.84 V at least | 0.787 V (0.900 V at ff_hot) | ss_cold, input common mode 0.8 V | missed |
+| s1_gain_min | 1.98 at least | 0.817 (1.951 at tt, 1.948 at ff_hot) | ss_cold | missed |
+| s1_gain_max | 2.02 at most | 2.562 (1.991 at tt) | ss_cold | missed |
+| power | 1.5 mW at most | 0.953 mW | tt | met |
 | startup | 5 uA at least | 7.30 uA | ss_cold | met |
 | stability | 45 deg at least | 59.6 deg | ff_hot | met |
 | sndr, sndr_20msps, model_agreement | | not built | | open |
@@ -48,17 +48,24 @@ Project rows from the design review, same run:
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| phase_faults_codes, _offset, _cm3 | 0 | 61, 83, 19 transfers | ss_cold, ff_hot | missed |
+| phase_faults_codes | 0 | 57 transfers (3 at tt, 0 at ff_hot) | ss_cold | missed |
+| phase_faults_offset | 0 | 64 transfers (none at tt and ff_hot) | ss_cold samples 1 and 2 | missed |
+| phase_faults_cm3 | 0 | 15 transfers (none at tt and ff_hot) | ss_cold, both input common modes | missed |
 | phase_faults_gain1 | 0 | 0 | every corner | met |
-| kick_excess_codes, _offset | 0 mV at least | 24.8 mV, 16.5 mV | ss_cold | met |
-| comparator_cm_shift | 10 mV at most | 18.9 mV | ff_hot | missed |
+| kick_excess_codes, _offset | 0 mV at least | 24.2 mV, 14.0 mV | ss_cold | met |
+| comparator_cm_shift | 10 mV at most | 18.9 mV (11.7 mV at tt) | ff_hot | missed |
 | flash_threshold_error | 40 mV at most | 23.7 mV | ff_hot | met |
 | zcd_residual_offset (stretch) | none | -8.0 to -5.5 mV | tt, three samples | reported |
 
-The phase faults are transfers that lose their fine phase, and they also cause the code, offset and
-common-mode misses. They come from the 1 ns maximum step of the converter benches, over which ngspice can
-step across a whole ZCD event; the same circuit at 0.1 ns shows none (`doc/failures/mdac-09-lost-fine-phases.rst`).
+The converter benches take a 0.2 ns maximum step: at 1 ns ngspice stepped across whole ZCD events, and the
+transfers lost their fine phase (`doc/failures/mdac-09-lost-fine-phases.rst`). The misses left sit mostly at
+ss_cold, where transfers still lose their fine phase. The review of the first cut (Circuit, R1, R2, R3, R4 and
+R7) traced them with stage decks: weak NMOS resets in subthreshold at ss_cold, stage 3's ramps about 25% slow at
+that corner, the fine source's output resistance, and a trim whose range is smaller than the pre-trim offsets.
 Every missed row stands on `signoff/pending` with its reason.
+
+`make demo` on commit 7a32b92 (schematic, tt, 7.8 minutes on one core) converted its seven inputs to exactly
+their ideal codes: 8, 20, 28, 32, 40, 52 and 62.
 
 ## Set-up and use
 
@@ -71,8 +78,8 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the RTL for d_cosim and runs the whole converter on transistors at typical, converting seven DC inputs at code centres, and prints each code beside its ideal value (about 15 minutes on one core) |
-| `make test` | the tester's unit tests, then `signoff run signoff/vinca.toml` over every bench, corner and mismatch sample, then the open-items list (about 75 minutes on 8 cores) |
+| `make demo` | builds the RTL for d_cosim and runs the whole converter on transistors at typical, converting seven DC inputs at code centres, and prints each code beside its ideal value (about 8 minutes on one core) |
+| `make test` | the tester's unit tests, then `signoff run signoff/vinca.toml` over every bench, corner and mismatch sample, then the open-items list (about 60 minutes on 8 cores) |
 
 `.ci/run` installs what the checks import and calls `make test`.
 While designing, one bench at one corner runs with `signoff sim signoff/vinca.toml BENCH --corner tt`.
