@@ -26,7 +26,8 @@ Fix: every converter bench (the tester's transients, ``cm3``, ``power`` and ``de
 step, and the sign-off option line sets ``xtrtol=7``, because ngspice drops trtol to 1 in any deck with XSPICE
 devices and the logic's bridges are such devices. ``signoff sim signoff/vinca.toml codes --corner tt`` on the
 schematic then gave 0 LSB, trim code 1000 and 3 phase faults over 30 cycles, in 21 minutes on an idle core
-(the 1 ns run gave 4 LSB and 48 faults).
+(the sign-off run of commit 2341c11, at 1 ns, gave 4 LSB at tt).
 
-Still open: the 3 faulty transfers at tt, and those at the other corners, which the 0.2 ns step does not
-remove. Their rows stay on ``signoff/pending`` with the figures of the sign-off run.
+The sign-off run of commit 7a32b92 (``.ci/run`` on a clean clone, schematic) found no phase fault at ff_hot,
+3 in the codes run at tt, and 15 to 64 a run at ss_cold, which the step does not remove and whose causes are
+in the circuit. Their rows stay on ``signoff/pending``.
