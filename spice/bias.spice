@@ -75,9 +75,9 @@ XMD1 MS1 MD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 XMK1 IRAMP1 CB MS1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2 MS2 MD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK2 IRAMP2 CB MS2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2.4/2 and 2.4/0.5: stage 3 runs at 0.6 of the current (I1 36 uA, I2 12 uA), so its own
-* overshoot, which sets the third-stage residue common mode, stays near 30 mV
-XMD3 MS3 MD VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=6.38 ps=6.38
-XMK3 IRAMP3 CB MS3 VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=6.38 ps=6.38
+* Stage 3 at the full current as the others. At 0.6 of it, its ramps ran out of the phase at ss
+* and -40 C with resistors and capacitors high.
+XMD3 MS3 MD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK3 IRAMP3 CB MS3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends bias

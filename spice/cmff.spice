@@ -28,8 +28,8 @@ XSNTN SN PHT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XSNTP SN PHTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Y reset
-* 40/0.15 lvt NMOS alone: carries the Cs current while the stage before ramps, same as the X reset
-XSYN Y PHSE VCM VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 10/0.5 native NMOS alone: carries the Cs current while the stage before ramps, same as the X reset
+XSYN Y PHSE VCM VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * kick drive, KN low from the start of transfer until KICK
 * minimum NOR2 and inverter

@@ -95,13 +95,15 @@ XSWTN_P WP PHTE VOUTP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16
 XSWTP_P WP PHTB VOUTP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * P half reset switches
-* 40/0.15 lvt NMOS alone: C1 of this stage charges through here while the stage before ramps.
-* No PMOS, because an lvt PMOS leaks about 1 uA into X at ff_hot while X sits below VCM, and a
-* standard PMOS does not turn on at 0.9 V from 1.62 V. The Y reset in the CMFF is the same.
-XSXN_P XP PHSE VCM VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 4/0.15 lvt NMOS on the late phase: C2 stays tied to VCM while X is released, so X sees the same
-* capacitance as Y when their resets inject. No PMOS, which would leak into the output at ff_hot.
-XSWRN_P WP PHSD VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10/0.5 native NMOS alone: C1 of this stage charges through here while the stage before ramps.
+* An lvt NMOS with its gate at VDD and source at VCM is subthreshold at ss and -40 C (117 kohm at
+* X = 1.0 V), which held the load's X up and ate the trim. The native one is about 200 ohm there.
+* No PMOS, because an lvt PMOS leaks about 1 uA into X at ff_hot while X sits below VCM.
+XSXN_P XP PHSE VCM VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 4/0.5 native on the late phase: C2 stays tied to VCM while X is released, so X sees the same
+* capacitance as Y when their resets inject. Native for the same reason as X, so W reaches VCM
+* from either side and a residue leaves no trace in the next one.
+XSWRN_P WP PHSD VCM VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2/0.15: discharges the output within the preset
 XSPR_P VOUTP PREP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -144,8 +146,8 @@ XSWTN_N WN PHTE VOUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16
 XSWTP_N WN PHTB VOUTN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * N half reset switches
-XSXN_N XN PHSE VCM VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XSWRN_N WN PHSD VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSXN_N XN PHSE VCM VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSWRN_N WN PHSD VCM VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSPR_N VOUTN PREN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * N half blocks

@@ -17,8 +17,8 @@ XMNT VIN PHS B VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32
 XMPT VIN PHSB B VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * bottom plates to VCM while stage 4 would transfer
 XMNB B PHT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* top plates held at VCM while sampling, 40/0.15 as the X and Y resets, which carry the ramp current
-XMNX T PHS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* top plates held at VCM while sampling, 20/0.5 native: the X and Y resets of one half lumped
+XMNX T PHS VCM VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 8 Cu: C1 200 fF plus 2 x 100 fF of CMFF Cs
 XC1 T B sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XC2 T B sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
