@@ -7,6 +7,7 @@ SIGNOFF ?= signoff
 all: rtl
 
 -include mk/rtl.mk
+-include mk/layout.mk
 
 demo: rtl
 	$(SIGNOFF) sim signoff/vinca.toml demo --corner tt
@@ -14,14 +15,17 @@ demo: rtl
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run signoff/vinca.toml
+# both configurations run, and either one failing fails the target
+signoff: rtl layout
+	$(SIGNOFF) run signoff/mdac_cmff.toml; drawn=$$?; \
+	$(SIGNOFF) run signoff/vinca.toml; converter=$$?; \
+	test $$drawn -eq 0 && test $$converter -eq 0
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: layout pytest signoff pending
 
 clean:
 	rm -rf build

@@ -1,5 +1,4 @@
 * vinca whole-converter bench body: sources, converter and correction logic
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include converter_core.inc
 
 * differential input, altered by the tester

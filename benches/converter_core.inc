@@ -55,7 +55,7 @@ acorrect [ph1_d rst_n_d dh2 dh1 dh0 dl2 dl1 dl0 flash6 flash5 flash4 flash3 flas
 adrive [dq5 dq4 dq3 dq2 dq1 dq0] [d5 d4 d3 d2 d1 d0] driver
 .model driver dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 
-.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(supply_source)
 .save v(xadc.xs1.xmdac.xp) v(xadc.xs1.xmdac.xn) v(xadc.xs1.xmdac.yp) v(xadc.xs1.xmdac.yn)
 .save v(xadc.xs1.xmdac.zp) v(xadc.xs1.xmdac.zn) v(xadc.xs1.xmdac.en2p) v(xadc.xs1.xmdac.en2n)
 .save v(xadc.xs1.xmdac.kickp) v(xadc.xs1.xmdac.kickn)

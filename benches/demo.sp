@@ -1,5 +1,4 @@
 * demo: the converter at typical, converting seven DC inputs
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include converter_core.inc
 
 * one input a cycle from 210 ns, each held through its sample at the next PH1 fall

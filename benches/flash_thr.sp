@@ -1,5 +1,4 @@
 * flash_thr: flash thresholds against the ladder
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 
 .include ../spice/ladder.spice

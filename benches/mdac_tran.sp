@@ -1,5 +1,5 @@
 * mdac_cmff stage 1 transfers, loaded by a second stage
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/mdac_cmff.spice
 

@@ -1,5 +1,4 @@
 * power: supply and reference power at 10 MS/s converting a full-scale input
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include converter_core.inc
 
 * a full-scale staircase, one input a cycle

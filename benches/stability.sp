@@ -1,5 +1,4 @@
 * stability: loop gain of the ramp-current regulation loop
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 
 .include ../spice/bias.spice

@@ -1,5 +1,4 @@
 * startup: bias start-up after slow and fast supply ramps
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 
 .include ../spice/bias.spice

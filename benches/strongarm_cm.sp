@@ -1,5 +1,4 @@
 * strongarm_cm: comparator threshold against input common mode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 
 .include ../spice/ladder.spice

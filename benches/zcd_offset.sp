@@ -1,5 +1,4 @@
 * zcd residual offset after auto-zero, and delay on a coarse ramp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/zcd.spice
 

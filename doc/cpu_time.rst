@@ -1,75 +1,222 @@
 CPU time
 ========
 
-The whole converter has about 1,600 transistors (mdac_cmff 298 each, strongarm 35 each, thirteen of them).
-Device evaluation dominates a transient: in a 150 ns probe at tt, 42 of 54 s went to loading the matrix, over
-654 accepted and 214 rejected time points. The converter benches run with KLU, trapezoidal integration,
-abstol 1e-10 A, vntol 10 uV, a 0.2 ns maximum step and ``xtrtol=7``. ngspice drops trtol to 1 in any deck with
-XSPICE devices, and the logic's bridges are such devices, so without ``xtrtol`` the time points multiply.
+The whole converter has 1,605 transistors: three stages of 420 (mdac_cmff 302 and its sub-ADC 118), the
+flash with 295, the bias block with 30, and the fourth-stage load and phase buffers. Device evaluation
+dominates every transient. In a plain 510 ns transient of the converter at tt, 140 of 186 s of CPU time went
+to loading the matrix, 19 s to factoring and 5 s to solving, over 3,559 time points and 14,205 Newton
+iterations, about 28 iterations a nanosecond. The converter benches run with KLU, trapezoidal integration,
+abstol 1e-10 A, vntol 10 uV, ``xtrtol=7`` and a 0.2 ns maximum step.
 
-One 100 ns cycle of the whole converter with the logic in d_cosim costs about 43 s on an idle core
-(``signoff sim signoff/vinca.toml codes --corner tt``: 30 cycles in 21.4 minutes, schematic) and about 47 s when
-eight runs share the 8 cores (the codes runs of the sign-off run below).
+Every figure on this page is from the schematic, at commit 0e956b8 with the benches and tester described
+here. They were measured on the shared 8-core machine while other simulations ran beside them (load average
+5 to 9). Under that load one Newton iteration of the converter costs 13 to 16 ms, and the same transient
+varies by about 10% from run to run. An idle core would be faster, but no figure here was measured on one.
 
-Sign-off run
-------------
+What a cycle costs
+------------------
 
-``.ci/run`` on a clean clone of commit 7a32b92, on 8 cores, under ``/usr/bin/time``: 58.4 minutes of wall time
-and 25,185 s of CPU time (user and system, the tester's unit tests included), so about 420 core-minutes. That is
-over the 180 core-minutes a two-core machine can give in CI's 120 minutes, so the run fits an 8-core machine only.
+One 100 ns cycle of the whole converter costs 37 to 46 s of CPU time under that load: 186 s for a plain
+510 ns transient, and 39 to 46 s a cycle in the bench runs below, set-up and checks included.
 
-The table gives the wall time of each run of that sign-off run, from the first to the last file written in its
-run folder. Eight runs shared the 8 cores, so each run's CPU time is close to its wall time.
+The tester adds little to that. We loaded the converter deck that the tester builds (signoff's tt header) into
+the tester's ngspice session and ran the same 510 ns four ways, with ngspice's iteration count (``rusage all``)
+as the measure, because it does not depend on the load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - transient of 510 ns at tt
+     - Newton iterations
+     - time points
+   * - plain, one ``tran``
+     - 14,205
+     - 3,559
+   * - stop and resume every 100 ns, inputs held
+     - 14,131
+     - 3,563
+   * - stop, alter the inputs and resume every 100 ns (the tester)
+     - 15,120
+     - 3,689
+   * - the same with the inputs ramped over 1 ns instead of stepped
+     - 15,167
+     - 3,693
+
+So stopping and resuming costs nothing. The 6% of extra iterations come from the converter's response to
+inputs that change from one sample to the next, which a bench must have, and a ramp does not remove them.
+
+Setting up the deck is cheap when ngspice starts with the lines that signoff sends (``set ngbehavior=hsa``
+and ``set ng_nomodcheck``): 5 s of subcircuit and parameter expansion and 2 s of parsing, 6 to 8 s for one
+load with or without mismatch, and 3.4 s for ``alterparam`` and ``reset`` to another supply. A batch ngspice
+started without those lines spent 72.5 s expanding and 22 s parsing the same deck. Against 15 to 25 minutes
+of transient, 8 s of set-up does not pay for forking transients from one loaded process, so each transient
+still loads the deck in its own process.
+
+How the runs use their cycles
+-----------------------------
+
+The tester reads a code three cycles after its sample, and the first two slots of a transient are not used.
+A search gets one bit from each code, so one bisection uses one slot in three, and the searches of one
+transient share the other slots.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - searches
+     - cycles
+   * - offset at tt
+     - trim search (two steps of three trials), then the trimmed transition over 0 to +16 mV, with the
+       pre-trim transition over +-32 mV beside them
+     - 29
+   * - offset at ss_cold or ff_hot
+     - trim search at 1.8 V and 27 C (12 cycles), then both transitions at the corner (24 cycles)
+     - 36
+   * - codes at tt
+     - trim search, then 16 inputs at code centres
+     - 30
+   * - codes at ss_cold or ff_hot
+     - trim search at 1.8 V and 27 C, then the 16 inputs at the corner
+     - 32
+
+At tt the trimmed transition starts from 0 V, because the trim search kept its code only after that code read
+below 32 at zero input in the same transient. That saves one bisection step on the longest chain, 32 to 29
+cycles. A scheduler that sends speculative probes into every free slot was tried on a model of the pipeline.
+It gave 27 to 31 cycles at tt and 19 to 25 at the corners, depending on where the transitions lie, so it was
+not adopted. With two searches the slots are already two thirds full, and a bisection that guesses ahead
+spends more probes on each bit.
+
+The block benches
+-----------------
+
+flash_thr and strongarm_cm bisect each threshold to 0.2 mV with one 104 ns transient a decision (63 and 27
+decisions). Their time goes into the transient and not into its operating point: the same bisection in one
+continuous transient, with the input changed after each decision, took as long (389 against 382 s for
+flash_thr). It also moved the thresholds by up to 12 mV (for example the middle comparator from -6.3 to
++0.1 mV), because the first decision after an operating point is not the steady state. Their 0.1 ns maximum
+step comes from the 0.1 ns print step. A 0.5 ns maximum step saved 17% of flash_thr's time but moved three
+thresholds by 12 to 13 mV. Both benches were left as they are.
+
+Per bench
+---------
+
+The CPU time of one run was measured with ``/usr/bin/time`` around
+``signoff sim signoff/vinca.toml BENCH --corner C`` (user and system time, ngspice and the tester included).
+The offset runs were made with ``--samples 0``. A run with a mismatch sample loads its deck in the same 6 to
+8 s and otherwise costs the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - run measured
+     - cycles
+     - CPU time of that run
+   * - offset
+     - ss_cold (trim code 8, trimmed and pre-trim -0.25 mV, no phase fault)
+     - 36
+     - 1,397 s
+   * - offset
+     - tt (trim code 8, trimmed and pre-trim +0.25 mV, no phase fault)
+     - 29
+     - 1,249 s
+   * - codes
+     - tt (0 LSB, trim code 8, no phase fault)
+     - 30
+     - 1,328 s
+   * - cm3
+     - tt, ss_cold and ff_hot, input common mode 0.8 V (0.925 to 0.934 V at tt and ss_cold, 0.912 V at
+       ff_hot, no phase fault)
+     - 11
+     - 476, 456 and 455 s
+   * - power
+     - tt
+     - 9
+     - 411 s
+   * - flash_thr
+     - tt
+     - 63 decisions
+     - 382 s
+   * - strongarm_cm
+     - tt
+     - 27 decisions
+     - 277 s
+
+Projected total
+---------------
+
+``signoff run`` of both configurations runs the benches below. The projection takes each bench's measured
+run for every run of it, the offset runs at ff_hot as at ss_cold, and the codes runs at the corners as 32
+cycles at the tt run's cost a cycle. gain1 was not run for this page, so its figure is the 7a32b92 sign-off
+run's (828 to 852 s a run, on 8 busy cores), and the first stage's own configuration adds its gain1 at the
+same three corners. The layout checks and extraction of the drawn first stage are not counted, and no run
+measured how much an extracted netlist adds to a cycle.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - cycles a run
-     - wall time a run
-     - core-minutes, all runs
+     - core-minutes
    * - offset
-     - 9 (three samples at each corner)
-     - 32 at tt, 36 at ss_cold and ff_hot (12 of them at 1.8 V, 27 C for the trim search)
-     - 1,407 to 1,605 s
-     - 228
+     - 3 at tt, 6 at ss_cold and ff_hot (three mismatch samples at each corner)
+     - 202
    * - codes
      - 3
-     - 30 to 32
-     - 1,407 to 1,470 s
-     - 72
+     - 69
    * - cm3
      - 6 (two input common modes at each corner)
-     - 10
-     - 431 to 460 s
-     - 44
-   * - gain1
+     - 46
+   * - power
+     - 1
+     - 7
+   * - gain1, converter configuration
      - 3
-     - 37 stage transfers, two stages only
-     - 828 to 852 s
+     - 42
+   * - gain1, first stage's own configuration
+     - 3
      - 42
    * - flash_thr
      - 3
-     - block bench
-     - 433 to 451 s
-     - 22
+     - 19
    * - strongarm_cm
      - 3
-     - block bench
-     - 304 to 324 s
-     - 16
-   * - power
-     - 1
-     - 9
-     - 446 s
-     - 7
+     - 14
    * - startup, stability, zcd_offset
-     - 3 each (zcd_offset: three mismatch samples at tt)
-     - block benches
-     - 1 to 2 s
+     - 9
      - under 1
+   * - the tester's unit tests (``python3 -m pytest -q tests``, 114 s)
+     - 1
+     - 2
+   * - total
+     -
+     - 443
 
-The offset runs take more than half of the CPU time. The levers, in order: the phase_ctl latches (60 transistors
-a half) and the comparator (35) can lose a third of their devices, the flash_thr and strongarm_cm benches
-restart a transient for every point, and the offset searches can share more of the pipeline's latency slots.
+That is over the 180 core-minutes that a two-core machine gives in CI's 120 minutes, by a factor of about
+2.4, and the offset runs alone take more than 180. The tester's own share is the 6% of iterations above, so
+nothing on the side of the tester or the benches closes the gap.
+
+What would close it
+-------------------
+
+The cost of a cycle has to come down by more than half. These levers were measured and not adopted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - measured
+     - why it is not in
+   * - ``.option bypass=1``
+     - 310 ns at tt in the tester's session: 106 s against 130 s of CPU time (18% less), the same iterations
+     - stage 3's X and Y moved by up to 1.5 mV at the end of a transfer and Z edges moved, so every figure
+       would have to be shown unchanged at every corner first
+   * - fewer transistors in phase_ctl (62 a half) and the comparators (35 each, 13 of them)
+     - on a copy outside the project, 310 ns at tt: a second phase_ctl on each half (372 transistors, 23%
+       more) cost 20 to 29% more, and a second flash on the third residue (295 transistors, 18% more) 13 to
+       21% more
+     - the cost follows the transistor count, so a third fewer devices in both would save about 15%, but
+       that is a change of the circuits
+
+Together these give about 30%. The rest needs either a machine that runs a cycle in about 16 s, well under
+half the time measured here, or a converter with far fewer devices per stage.

@@ -29,6 +29,7 @@ PHASE_RISE = {"ph1": 2e-9, "ph2": 52e-9}
 HIGH_TIME = 48e-9
 PROBES = ["x", "y", "z", "en2", "kick"]
 KICK_MARGIN = 1.25
+SUPPLY_NODE = "supply_source"
 
 
 def probe_name(stage, probe, side):
@@ -225,6 +226,19 @@ def _transient(sender, deck, folder, log, loaded, vdd, temp, searches):
         sender.close()
 
 
+def check_conditions(lines, supply, vdd, temp):
+    """Fails unless ngspice's log gives temp and the supply source's node stays at vdd."""
+    seen = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", "\n".join(lines))]
+    if not seen or abs(seen[-1] - temp) > 0.01:
+        raise BenchError(f"the transient ran at {seen[-1] if seen else '?'} C, not {temp:g} C")
+    supply = [float(value) for value in supply]
+    if not supply:
+        raise BenchError("no supply voltage was saved")
+    worst = max(supply, key=lambda value: abs(value - vdd))
+    if abs(worst - vdd) > 1e-4:
+        raise BenchError(f"the transient ran at a {worst:.4g} V supply, not {vdd:g} V")
+
+
 class Transient:
     """The pipeline interface of one continuous transient: slot n applies its input APPLY after n periods."""
 
@@ -247,9 +261,7 @@ class Transient:
             first = len(self.session.lines)
             self.session.transient(0.1e-9, (MAX_SLOTS + LATENCY + 2) * PERIOD, MAX_STEP, halt)
             self.started = True
-            seen = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", "\n".join(self.session.lines[first:]))]
-            if not seen or abs(seen[-1] - self.temp) > 0.01:
-                raise BenchError(f"the transient ran at {seen[-1] if seen else '?'} C, not {self.temp:g} C")
+            check_conditions(self.session.lines[first:], self.session.vector(SUPPLY_NODE), self.vdd, self.temp)
         else:
             self.session.advance(halt)
         if slot < LATENCY:

@@ -13,7 +13,12 @@ TRIMMED_SPAN = 16e-3
 
 def trimmed_transition():
     code = yield from trim_search()
-    transition = yield from transition_search(code, -TRIMMED_SPAN, TRIMMED_SPAN)
+    # A code above 0 was kept because it read below 32 at zero input, so its transition lies above 0 V
+    # and that reading is the low end of the bracket.
+    if code:
+        transition = yield from transition_search(code, 0.0, TRIMMED_SPAN, low_known=True)
+    else:
+        transition = yield from transition_search(code, -TRIMMED_SPAN, TRIMMED_SPAN)
     return code, transition
 
 

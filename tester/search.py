@@ -31,16 +31,17 @@ def trim_search(bits=TRIM_BITS, chunk=2):
     return code
 
 
-def transition_search(trim, low=-32e-3, high=32e-3, resolution=0.5e-3, limit=0.8, probes=1):
+def transition_search(trim, low=-32e-3, high=32e-3, resolution=0.5e-3, limit=0.8, probes=1, low_known=False):
     """The input at which D goes from 31 to 32, to resolution volts, at a fixed trim code.
 
     Each step splits the bracket into probes + 1 parts with one batch of probes (probes = 1 is
     bisection). We take the ends to bracket the transition and read an end only when the search runs
     into it. Where that end fails, the bracket moves past it at twice the width, up to limit volts.
+    low_known says that a code below 32 was read at low already, at this trim code in this transient.
     """
     if probes < 1:
         raise SearchError("a transition step needs one probe or more")
-    low_known = high_known = False
+    high_known = False
     while True:
         first_low, first_high = low, high
         while high - low > resolution * (1 + 1e-9):

@@ -1,12 +1,15 @@
 """One ngspice session in shared-library mode, driven through ctypes."""
 
 import ctypes
+import ctypes.util
 import os
 import re
+import shutil
+from pathlib import Path
 
 import numpy as np
 
-LIBRARY = os.environ.get("VINCA_NGSPICE_LIB", "/usr/local/lib/libngspice.so")
+LIBRARY_NAME = "libngspice.so"
 
 ERROR = re.compile(
     r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
@@ -17,6 +20,29 @@ ERROR = re.compile(
 
 class SimulationError(RuntimeError):
     pass
+
+
+def library_path(program=None):
+    """ngspice's shared library, looked for beside the ngspice program on the path.
+
+    VINCA_NGSPICE_LIB names another library. The loader's own search comes last.
+    """
+    chosen = os.environ.get("VINCA_NGSPICE_LIB")
+    if chosen:
+        if not Path(chosen).is_file():
+            raise SimulationError(f"VINCA_NGSPICE_LIB names no file: {chosen}")
+        return chosen
+    program = program or shutil.which("ngspice")
+    if program:
+        prefix = Path(program).resolve().parent.parent
+        for folder in ("lib", "lib64"):
+            candidate = prefix / folder / LIBRARY_NAME
+            if candidate.is_file():
+                return str(candidate)
+    found = ctypes.util.find_library("ngspice")
+    if found:
+        return found
+    raise SimulationError("no ngspice shared library beside the ngspice program or on the loader's path")
 
 
 class VectorInfo(ctypes.Structure):
@@ -48,7 +74,7 @@ class Session:
         self.started = False
         self._callbacks = (SEND_CHAR(self._on_char), SEND_STAT(lambda *args: 0),
                            CONTROLLED_EXIT(self._on_exit), BG_RUNNING(lambda *args: 0))
-        _library = ctypes.CDLL(LIBRARY)
+        _library = ctypes.CDLL(library_path())
         self.library = _library
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]

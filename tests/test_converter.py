@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from tester.converter import BenchError, Checks, Conditions, assemble, start_lines
+from tester.converter import BenchError, Checks, Conditions, assemble, check_conditions, start_lines
 
 CASE = Path(__file__).parent / "cases" / "deck"
 HEADER = ".option seed=3\n.temp -40\n.param vdd=1.62\n"
@@ -90,3 +90,24 @@ def test_start_lines_come_from_the_init_folder(monkeypatch, tmp_path):
     assert start_lines() == ["set ngbehavior=hsa", "set numdgt=10"]
     monkeypatch.delenv("SPICE_USERINIT_DIR")
     assert "set ngbehavior=hsa" in start_lines()
+
+
+LOG = ["Override trtol to 7 for xspice 'A' devices", "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000"]
+
+
+def test_conditions_of_a_transient_pass_at_its_supply_and_temperature():
+    check_conditions(LOG, [1.62, 1.62, 1.62], 1.62, -40)
+
+
+@pytest.mark.parametrize("supply, vdd, temp", [([1.8, 1.8], 1.62, -40), ([1.62, 1.8], 1.62, -40),
+                                               ([1.62, 1.62], 1.8, -40), ([1.62], 1.62, 27), ([1.62], 1.62, 40)])
+def test_conditions_of_a_transient_fail_at_another_supply_or_temperature(supply, vdd, temp):
+    with pytest.raises(BenchError):
+        check_conditions(LOG, supply, vdd, temp)
+
+
+def test_conditions_of_a_transient_fail_without_a_log_line_or_supply():
+    with pytest.raises(BenchError):
+        check_conditions(LOG[:1], [1.62], 1.62, -40)
+    with pytest.raises(BenchError):
+        check_conditions(LOG, [], 1.62, -40)

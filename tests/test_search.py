@@ -1,5 +1,6 @@
 import pytest
 
+from tester.offset import trimmed_transition
 from tester.search import MID_TRIM, Scheduler, SearchError, fixed_inputs, transition_search, trim_search
 
 
@@ -113,3 +114,40 @@ def test_searches_refuse_empty_steps():
         run({"a": transition_search(MID_TRIM, probes=0)}, step_at(0.0))
     with pytest.raises(SearchError):
         run({"trim": trim_search(chunk=0)}, step_at(0.0))
+
+
+def asked(search, requests):
+    """The search, with every request it makes noted in requests."""
+    words = None
+    try:
+        while True:
+            batch = search.send(words)
+            requests += batch
+            words = yield batch
+    except StopIteration as stop:
+        return stop.value
+
+
+@pytest.mark.parametrize("transition", [0.3e-3, 0.7e-3, 9.6e-3])
+def test_a_known_low_end_is_not_read_again(transition):
+    requests = []
+    search = asked(transition_search(MID_TRIM, 0.0, 16e-3, low_known=True), requests)
+    found, _ = run({"a": search}, step_at(transition))
+    assert abs(found["a"] - transition) <= 0.25e-3 + 1e-12
+    assert len(requests) == 5 and all(volts > 0 for volts, _ in requests)
+
+
+def test_a_known_low_end_still_widens_past_the_high_end():
+    found, _ = run({"a": transition_search(MID_TRIM, 0.0, 16e-3, low_known=True)}, step_at(21.3e-3))
+    assert found["a"] == pytest.approx(21.3e-3, abs=0.25e-3)
+
+
+@pytest.mark.parametrize("transition", [7.3e-3, 12.9e-3, -6.1e-3])
+def test_the_trimmed_transition_starts_at_zero_input(transition):
+    found, slots = run({"trimmed": trimmed_transition(), "pretrim": transition_search(MID_TRIM)},
+                       step_at(transition, 2e-3))
+    code, trimmed = found["trimmed"]
+    assert 0 < code < 15
+    assert trimmed == pytest.approx(transition - (code - MID_TRIM) * 2e-3, abs=0.25e-3)
+    assert 0 < trimmed < 2e-3
+    assert slots <= 29

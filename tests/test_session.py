@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tester.session import Session, SimulationError
+from tester.session import Session, SimulationError, library_path
 
 CASES = Path(__file__).parent / "cases"
 TAU = 1e-6
@@ -58,3 +58,18 @@ def test_a_garbled_deck_fails(session):
 def test_a_second_session_in_one_process_is_refused(session, tmp_path):
     with pytest.raises(SimulationError):
         Session(tmp_path / "second.log")
+
+
+def test_the_library_is_found_beside_the_program(monkeypatch, tmp_path):
+    monkeypatch.delenv("VINCA_NGSPICE_LIB", raising=False)
+    (tmp_path / "bin").mkdir()
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "bin" / "ngspice").write_text("")
+    (tmp_path / "lib" / "libngspice.so").write_text("")
+    assert library_path(str(tmp_path / "bin" / "ngspice")) == str(tmp_path / "lib" / "libngspice.so")
+
+
+def test_a_named_library_that_is_missing_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("VINCA_NGSPICE_LIB", str(tmp_path / "none.so"))
+    with pytest.raises(SimulationError):
+        library_path()

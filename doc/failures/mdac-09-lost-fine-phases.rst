@@ -31,3 +31,8 @@ schematic then gave 0 LSB, trim code 1000 and 3 phase faults over 30 cycles, in 
 The sign-off run of commit 7a32b92 (``.ci/run`` on a clean clone, schematic) found no phase fault at ff_hot,
 3 in the codes run at tt, and 15 to 64 a run at ss_cold, which the step does not remove and whose causes are
 in the circuit. Their rows stay on ``signoff/pending``.
+
+With the native resets and stage 3 at the full ramp current (commit 0e956b8) and the repaired cm3 bench, the
+0.2 ns step left no phase fault in any of these runs (schematic): ``signoff sim signoff/vinca.toml cm3
+--corner C --at vin_cm=0.8`` at tt, ss_cold and ff_hot, offset at tt and ss_cold and codes at tt (both with
+``--samples 0``). cm3 at input common mode 1.0 V and the mismatch samples were not run.

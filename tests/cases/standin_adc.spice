@@ -1,14 +1,16 @@
 * behavioural stand-in of the converter, for the tester's own tests
-.param standin_offset=-7.3m standin_trim_step=2m
+.param standin_offset=-7.3m standin_trim_step=2m standin_per_volt=-20m standin_per_degree=-40u
 
 .model swon sw vt=0.9 vh=0.01 ron=1 roff=1e12
 
 .subckt mdac_cmff VDD VSS VINP VINN VOUTP VOUTN VCM VREFP VREFN PHS PHT DUP DMID DDN IRAMP IZCD TRIM3 TRIM2 TRIM1 TRIM0
-+ offset=0 step=0
++ offset=0 step=0 per_volt=0 per_degree=0
 bin vin 0 v = v(VINP) - v(VINN)
+* the offset moves with supply and temperature, so a trim found away from 1.8 V, 27 C gives another code
+bdrift drift 0 v = {offset} + {per_volt} * (v(VDD) - 1.8) + {per_degree} * (temper - 27)
 s1 vin held PHS 0 swon
 ch held 0 1p
-bres res 0 v = 2 * (v(held) + {offset} + {step} * (8 * (v(TRIM3) > 0.9) + 4 * (v(TRIM2) > 0.9) + 2 * (v(TRIM1) > 0.9) + (v(TRIM0) > 0.9) - 8))
+bres res 0 v = 2 * (v(held) + v(drift) + {step} * (8 * (v(TRIM3) > 0.9) + 4 * (v(TRIM2) > 0.9) + 2 * (v(TRIM1) > 0.9) + (v(TRIM0) > 0.9) - 8))
 + - 0.8 * (v(DUP) > 0.9) + 0.8 * (v(DDN) > 0.9)
 boutp VOUTP 0 v = (v(PHT) > 0.9) ? 0.9 + v(res) / 2 : 0
 boutn VOUTN 0 v = (v(PHT) > 0.9) ? 0.9 - v(res) / 2 : 0
@@ -56,15 +58,16 @@ bf7 F7 0 v = (v(a) > 0.6) ? 1.8 : 0
 .ends
 
 .subckt stage VDD VSS INP INN OUTP OUTN VCM VREFP VREFN PHS PHT TRIM3 TRIM2 TRIM1 TRIM0 DH DL offset=0 step=0
++ per_volt=0 per_degree=0
 xmdac VDD VSS INP INN OUTP OUTN VCM VREFP VREFN PHS PHT dup dmid ddn iramp izcd TRIM3 TRIM2 TRIM1 TRIM0 mdac_cmff
-+ offset={offset} step={step}
++ offset={offset} step={step} per_volt={per_volt} per_degree={per_degree}
 xsub VDD VSS INP INN t10 t08 VCM PHS PHT dup dmid ddn DH DL subadc
 .ends
 
 .subckt vinca_adc VDD VSS VINP VINN VCM VREFP VREFN PH1 PH2 TRIM3 TRIM2 TRIM1 TRIM0
 + S1H S1L S2H S2L S3H S3L F1 F2 F3 F4 F5 F6 F7
 xs1 VDD VSS VINP VINN r1p r1n VCM VREFP VREFN PH1 PH2 TRIM3 TRIM2 TRIM1 TRIM0 S1H S1L stage
-+ offset={standin_offset} step={standin_trim_step}
++ offset={standin_offset} step={standin_trim_step} per_volt={standin_per_volt} per_degree={standin_per_degree}
 xs2 VDD VSS r1p r1n r2p r2n VCM VREFP VREFN PH2 PH1 VDD VSS VSS VSS S2H S2L stage
 xs3 VDD VSS r2p r2n r3p r3n VCM VREFP VREFN PH1 PH2 VDD VSS VSS VSS S3H S3L stage
 xflash VDD VSS r3p r3n t12 t11 t10 t09 t08 t07 t06 VCM PH1 PH2 F1 F2 F3 F4 F5 F6 F7 flash3

@@ -1,5 +1,5 @@
 * bench for the deck assembly test
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/top.spice
 vsupply vdd 0 {vdd}
