@@ -1,7 +1,7 @@
-* mdac_cmff stage 1 residue gain over the full range at trim codes 0000, 1000 and 1111
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* mdac_cmff stage 1 residue gain over the full residue range at trim codes 1000, 0000 and 1111
 .param vdd=1.8
 .include ../spice/mdac_cmff.spice
+.include ../spice/bias.spice
 
 * supply and references
 VDD vdd 0 {vdd}
@@ -22,36 +22,52 @@ RPH1 ph1_src ph1 50
 VPH2 ph2_src 0 pulse(0 {vdd} 51n 0.1n 0.1n 47.9n 100n)
 RPH2 ph2_src ph2 50
 
-* bias currents
-IRAMP1 iramp1 0 10u
-IZCD1 vdd izcd1 10u
-IRAMP2 iramp2 0 10u
-IZCD2 vdd izcd2 10u
+* bias block, its stage-3 outputs into mirror diodes like those of a stage
+XBIAS vdd 0 vrefp vrefn iramp1 iramp2 iramp3 izcd1 izcd2 izcd3 bias
+XD3P iramp3 iramp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XD3N izcd3 izcd3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* twelve differential inputs at 0.9 V common mode, four in each sub-range, one a cycle,
-* repeated at trim codes 0000, 1000 and 1111. The first cycle repeats the first input and is not
-* measured, because the load stage starts from an arbitrary state.
-VINP vinp_src 0 pwl(0 0.525 199.5n 0.525 199.7n 0.6 299.5n 0.6 299.7n 0.675 399.5n 0.675 399.7n 0.75 499.5n 0.75 499.7n 0.825 599.5n 0.825 599.7n 0.875 699.5n 0.875 699.7n 0.925 799.5n 0.925 799.7n 0.975 899.5n 0.975 899.7n 1.05 999.5n 1.05 999.7n 1.125 1099.5n 1.125 1099.7n 1.2 1199.5n 1.2 1199.7n 1.275 1299.5n 1.275 1299.7n 0.525 1399.5n 0.525 1399.7n 0.6 1499.5n 0.6 1499.7n 0.675 1599.5n 0.675 1599.7n 0.75 1699.5n 0.75 1699.7n 0.825 1799.5n 0.825 1799.7n 0.875 1899.5n 0.875 1899.7n 0.925 1999.5n 0.925 1999.7n 0.975 2099.5n 0.975 2099.7n 1.05 2199.5n 1.05 2199.7n 1.125 2299.5n 1.125 2299.7n 1.2 2399.5n 1.2 2399.7n 1.275 2499.5n 1.275 2499.7n 0.525 2599.5n 0.525 2599.7n 0.6 2699.5n 0.6 2699.7n 0.675 2799.5n 0.675 2799.7n 0.75 2899.5n 0.75 2899.7n 0.825 2999.5n 0.825 2999.7n 0.875 3099.5n 0.875 3099.7n 0.925 3199.5n 0.925 3199.7n 0.975 3299.5n 0.975 3299.7n 1.05 3399.5n 1.05 3399.7n 1.125 3499.5n 1.125 3499.7n 1.2 3599.5n 1.2 3599.7n 1.275)
+* Inputs at 0.9 V common mode, one a cycle, with the sub-ADC decision forced so that each sub-range
+* is measured over the whole residue range. For each trim code the six full-scale points (-0.7 and
+* +0.7 V of residue in each sub-range) run as one chain of alternating sign. At the mid code a point
+* near zero residue follows in each sub-range, each after a full-scale residue of the opposite sign,
+* so every counted transfer starts from the worst history. Cycle 0 is a start-up precursor.
+VINP vinp_src 0 pwl(0 1.275 99.5n 1.275 99.7n 0.525 199.5n 0.525 199.7n 0.875 299.5n 0.875 299.7n 0.725 399.5n 0.725
++ 399.7n 1.075 499.5n 1.075 499.7n 0.925 599.5n 0.925 599.7n 1.275 699.5n 1.275 699.7n 0.675 799.5n
++ 0.675 799.7n 0.725 899.5n 0.725 899.7n 0.925 999.5n 0.925 999.7n 1.275 1099.5n 1.275 1099.7n 1.075
++ 1199.5n 1.075 1199.7n 1.275 1299.5n 1.275 1299.7n 0.525 1399.5n 0.525 1399.7n 0.875 1499.5n 0.875
++ 1499.7n 0.725 1599.5n 0.725 1599.7n 1.075 1699.5n 1.075 1699.7n 0.925 1799.5n 0.925 1799.7n 1.275
++ 1899.5n 1.275 1899.7n 0.525 1999.5n 0.525 1999.7n 0.875 2099.5n 0.875 2099.7n 0.725 2199.5n 0.725
++ 2199.7n 1.075 2299.5n 1.075 2299.7n 0.925 2399.5n 0.925 2399.7n 1.275)
+VINN vinn_src 0 pwl(0 0.525 99.5n 0.525 99.7n 1.275 199.5n 1.275 199.7n 0.925 299.5n 0.925 299.7n 1.075 399.5n 1.075
++ 399.7n 0.725 499.5n 0.725 499.7n 0.875 599.5n 0.875 599.7n 0.525 699.5n 0.525 699.7n 1.125 799.5n
++ 1.125 799.7n 1.075 899.5n 1.075 899.7n 0.875 999.5n 0.875 999.7n 0.525 1099.5n 0.525 1099.7n 0.725
++ 1199.5n 0.725 1199.7n 0.525 1299.5n 0.525 1299.7n 1.275 1399.5n 1.275 1399.7n 0.925 1499.5n 0.925
++ 1499.7n 1.075 1599.5n 1.075 1599.7n 0.725 1699.5n 0.725 1699.7n 0.875 1799.5n 0.875 1799.7n 0.525
++ 1899.5n 0.525 1899.7n 1.275 1999.5n 1.275 1999.7n 0.925 2099.5n 0.925 2099.7n 1.075 2199.5n 1.075
++ 2199.7n 0.725 2299.5n 0.725 2299.7n 0.875 2399.5n 0.875 2399.7n 0.525)
 RINP vinp_src vinp 50
-VINN vinn_src 0 pwl(0 1.275 199.5n 1.275 199.7n 1.2 299.5n 1.2 299.7n 1.125 399.5n 1.125 399.7n 1.05 499.5n 1.05 499.7n 0.975 599.5n 0.975 599.7n 0.925 699.5n 0.925 699.7n 0.875 799.5n 0.875 799.7n 0.825 899.5n 0.825 899.7n 0.75 999.5n 0.75 999.7n 0.675 1099.5n 0.675 1099.7n 0.6 1199.5n 0.6 1199.7n 0.525 1299.5n 0.525 1299.7n 1.275 1399.5n 1.275 1399.7n 1.2 1499.5n 1.2 1499.7n 1.125 1599.5n 1.125 1599.7n 1.05 1699.5n 1.05 1699.7n 0.975 1799.5n 0.975 1799.7n 0.925 1899.5n 0.925 1899.7n 0.875 1999.5n 0.875 1999.7n 0.825 2099.5n 0.825 2099.7n 0.75 2199.5n 0.75 2199.7n 0.675 2299.5n 0.675 2299.7n 0.6 2399.5n 0.6 2399.7n 0.525 2499.5n 0.525 2499.7n 1.275 2599.5n 1.275 2599.7n 1.2 2699.5n 1.2 2699.7n 1.125 2799.5n 1.125 2799.7n 1.05 2899.5n 1.05 2899.7n 0.975 2999.5n 0.975 2999.7n 0.925 3099.5n 0.925 3099.7n 0.875 3199.5n 0.875 3199.7n 0.825 3299.5n 0.825 3299.7n 0.75 3399.5n 0.75 3399.7n 0.675 3499.5n 0.675 3499.7n 0.6 3599.5n 0.6 3599.7n 0.525)
 RINN vinn_src vinn 50
 
-* sub-ADC decisions for each input
-VDUP dup_src 0 pwl(0 0 899.5n 0 899.7n {vdd} 1299.5n {vdd} 1299.7n 0 2099.5n 0 2099.7n {vdd} 2499.5n {vdd} 2499.7n 0 3299.5n 0 3299.7n {vdd})
+* sub-ADC decisions
+VDUP dup_src 0 pwl(0 {vdd} 99.5n {vdd} 99.7n 0 499.5n 0 499.7n {vdd} 699.5n {vdd} 699.7n 0 999.5n 0 999.7n {vdd}
++ 1299.5n {vdd} 1299.7n 0 1699.5n 0 1699.7n {vdd} 1899.5n {vdd} 1899.7n 0 2299.5n 0 2299.7n {vdd})
+VDMID dmid_src 0 pwl(0 0 299.5n 0 299.7n {vdd} 499.5n {vdd} 499.7n 0 799.5n 0 799.7n {vdd} 999.5n {vdd} 999.7n 0
++ 1499.5n 0 1499.7n {vdd} 1699.5n {vdd} 1699.7n 0 2099.5n 0 2099.7n {vdd} 2299.5n {vdd} 2299.7n 0)
+VDDN ddn_src 0 pwl(0 0 99.5n 0 99.7n {vdd} 299.5n {vdd} 299.7n 0 699.5n 0 699.7n {vdd} 799.5n {vdd} 799.7n 0
++ 1299.5n 0 1299.7n {vdd} 1499.5n {vdd} 1499.7n 0 1899.5n 0 1899.7n {vdd} 2099.5n {vdd} 2099.7n 0)
 RDUP dup_src dup 1k
-VDMID dmid_src 0 pwl(0 0 499.5n 0 499.7n {vdd} 899.5n {vdd} 899.7n 0 1699.5n 0 1699.7n {vdd} 2099.5n {vdd} 2099.7n 0 2899.5n 0 2899.7n {vdd} 3299.5n {vdd} 3299.7n 0)
 RDMID dmid_src dmid 1k
-VDDN ddn_src 0 pwl(0 {vdd} 499.5n {vdd} 499.7n 0 1299.5n 0 1299.7n {vdd} 1699.5n {vdd} 1699.7n 0 2499.5n 0 2499.7n {vdd} 2899.5n {vdd} 2899.7n 0)
 RDDN ddn_src ddn 1k
 
-* trim code, changed while stage 1 samples
-VT3 trim3_src 0 pwl(0 0 1299.5n 0 1299.7n {vdd})
+* trim code 1000, then 0000 and 1111, changed while stage 1 samples
+VT3 trim3_src 0 pwl(0 {vdd} 1299.5n {vdd} 1299.7n 0 1899.5n 0 1899.7n {vdd})
+VT2 trim2_src 0 pwl(0 0 1899.5n 0 1899.7n {vdd})
+VT1 trim1_src 0 pwl(0 0 1899.5n 0 1899.7n {vdd})
+VT0 trim0_src 0 pwl(0 0 1899.5n 0 1899.7n {vdd})
 RT3 trim3_src trim3 1k
-VT2 trim2_src 0 pwl(0 0 2499.5n 0 2499.7n {vdd})
 RT2 trim2_src trim2 1k
-VT1 trim1_src 0 pwl(0 0 2499.5n 0 2499.7n {vdd})
 RT1 trim1_src trim1 1k
-VT0 trim0_src 0 pwl(0 0 2499.5n 0 2499.7n {vdd})
 RT0 trim0_src trim0 1k
 
 XDUT vdd 0 vinp vinn voutp voutn vcm vrefp vrefn ph1 ph2 dup dmid ddn iramp1 izcd1 trim3 trim2 trim1 trim0 mdac_cmff
@@ -69,65 +85,47 @@ CL3N l2outn 0 430f
 
 .control
 set num_threads=1
-save vdd voutp voutn xdut.xp xdut.yp xdut.xn xdut.yn xdut.zp xdut.zn xdut.en2p xdut.en2n xdut.cg1p xdut.cg1n xdut.cg2p xdut.cg2n xdut.vcasp xdut.vcasn
-tran 0.1n 3700n 0 0.1n
+save vdd vinp vinn dup ddn trim3 trim2 trim1 trim0 voutp voutn
+save xdut.xp xdut.yp xdut.xn xdut.yn xdut.zp xdut.zn xdut.en2p xdut.en2n
+save xdut.cg1p xdut.cg1n xdut.cg2p xdut.cg2n xdut.vcasp xdut.vcasn
+tran 0.2n 2500n 0 0.2n
 
-let vd = vector(37)*0
-let vd[0] = -0.75
-let vd[1] = -0.75
-let vd[2] = -0.6
-let vd[3] = -0.45
-let vd[4] = -0.3
-let vd[5] = -0.15
-let vd[6] = -0.05
-let vd[7] = 0.05
-let vd[8] = 0.15
-let vd[9] = 0.3
-let vd[10] = 0.45
-let vd[11] = 0.6
-let vd[12] = 0.75
-let vd[13] = -0.75
-let vd[14] = -0.6
-let vd[15] = -0.45
-let vd[16] = -0.3
-let vd[17] = -0.15
-let vd[18] = -0.05
-let vd[19] = 0.05
-let vd[20] = 0.15
-let vd[21] = 0.3
-let vd[22] = 0.45
-let vd[23] = 0.6
-let vd[24] = 0.75
-let vd[25] = -0.75
-let vd[26] = -0.6
-let vd[27] = -0.45
-let vd[28] = -0.3
-let vd[29] = -0.15
-let vd[30] = -0.05
-let vd[31] = 0.05
-let vd[32] = 0.15
-let vd[33] = 0.3
-let vd[34] = 0.45
-let vd[35] = 0.6
-let vd[36] = 0.75
-let res = vector(37)*0
+let cycles = 25
+let vd = vector(cycles)*0
+let dac = vector(cycles)*0
+let code = vector(cycles)*0
+let res = vector(cycles)*0
+let found = vector(cycles)*0
 let half = v(vdd)[0]/2
 let last = length(time) - 1
 let prev = last - 1
 let ta_all = time[0,$&prev]
 let tb_all = time[1,$&last]
+let vin = v(vinp) - v(vinn)
+let decision = (v(dup) gt half) - (v(ddn) gt half)
+let trim = 8*(v(trim3) gt half) + 4*(v(trim2) gt half) + 2*(v(trim1) gt half) + (v(trim0) gt half)
 let faults = 0
 let os_worst = -1
 let kick_worst = 1
 let ratio_worst = 100
 let loop_worst = 0
 let loop_fine_worst = 0
-let k = 1
-while k < 37
+let k = 0
+while k < cycles
   let ta = 100n*k + 51n
   let tb = 100n*k + 99n
   let te = 100n*k + 98.5n
   let tp = ta + 3n
+
+  * input held at the end of sampling, decision and trim code in transfer
+  let ts = 100n*k + 48n
+  let ats = (ta_all le ts) and (tb_all gt ts)
+  let vd[k] = mean(ats*vin[0,$&prev])*length(ats)
+  let tm = 100n*k + 75n
+  let atm = (ta_all le tm) and (tb_all gt tm)
+  let dac[k] = 0.8*mean(atm*decision[0,$&prev])*length(atm)
+  let code[k] = mean(atm*trim[0,$&prev])*length(atm)
+
   let inwin = (ta_all gt ta) and (tb_all lt tb)
   let atend = (ta_all le te) and (tb_all gt te)
   let frac = (te - ta_all)/(tb_all - ta_all)
@@ -206,27 +204,19 @@ while k < 37
       let kick_$h = 0
     end
   end
-  if bad > 0.5
+
+  * a transfer with a phase fault has no residue; cycle 0 starts the load and is not judged
+  let res[k] = out_p - out_n
+  let found[k] = (mean(atend)*length(atend) gt 0.5) and (bad lt 0.5)
+  if (bad > 0.5) and (k > 0.5)
     let faults = faults + 1
   end
-  let res_diff = out_p - out_n
+  let res_diff = res[k]
   let res_cm = (out_p + out_n)/2
-  let res[k] = res_diff
-  echo "transfer $&k: edges $&edges_p $&edges_n, residue $&res_diff V, common mode $&res_cm V"
+  let res_vd = vd[k]
+  let res_code = code[k]
+  echo "transfer $&k: input $&res_vd V, code $&res_code, edges $&edges_p $&edges_n, residue $&res_diff V, cm $&res_cm V"
   let k = k + 1
-end
-
-* local slopes between neighbours inside each sub-range
-let gain_lo = 100
-let gain_hi = -100
-let i = 1
-while i < 36
-  if ((i - 1) % 4) < 2.5
-    let slope = (res[i+1] - res[i])/(vd[i+1] - vd[i])
-    let gain_lo = (gain_lo + slope - abs(gain_lo - slope))/2
-    let gain_hi = (gain_hi + slope + abs(gain_hi - slope))/2
-  end
-  let i = i + 1
 end
 let phase_faults = faults
 let os_coarse_mv = 1000*os_worst
@@ -235,10 +225,65 @@ print phase_faults
 if os_worst > -0.5
   print os_coarse_mv kick_mv
 end
-if phase_faults < 0.5
+
+* gain arithmetic
+* A transfer counts when the one before it ended at a full-scale residue of the opposite sign. Its
+* slope runs to the counted transfer of the same decision and trim code with the next higher input.
+let full_scale = 0.6
+let slopes_expected = 12
+let count = length(res)
+let ideal = 2*vd - dac
+let group = 16*(dac/0.8 + 1) + code
+let counted = vector(count)*0
+let missing = 0
+let k = 1
+while k < count
+  if (abs(ideal[k-1]) > full_scale) and (ideal[k-1]*ideal[k] < 0)
+    let counted[k] = 1
+    if (found[k] < 0.5) or (found[k-1] < 0.5)
+      let missing = missing + 1
+    end
+  end
+  let k = k + 1
+end
+let slopes = 0
+let gain_lo = 100
+let gain_hi = -100
+let error_hi = 0
+let a = 0
+while a < count
+  if counted[a] > 0.5
+    let gap = 100
+    let upper = 0
+    let b = 0
+    while b < count
+      if (counted[b] > 0.5) and (abs(group[b] - group[a]) < 0.5) and (vd[b] > vd[a] + 1m)
+        if vd[b] - vd[a] < gap
+          let gap = vd[b] - vd[a]
+          let upper = b
+        end
+      end
+      let b = b + 1
+    end
+    if gap < 99
+      let slope = (res[upper] - res[a])/gap
+      let gain_lo = (gain_lo + slope - abs(gain_lo - slope))/2
+      let gain_hi = (gain_hi + slope + abs(gain_hi - slope))/2
+      let deviation = abs(slope - 2)/2
+      let error_hi = (error_hi + deviation + abs(error_hi - deviation))/2
+      let slopes = slopes + 1
+    end
+  end
+  let a = a + 1
+end
+if (missing > 0.5) or (abs(slopes - slopes_expected) > 0.5)
+  echo "gain withheld: $&missing counted transfers without a residue, $&slopes slopes of $&slopes_expected"
+else
   let gain_min = gain_lo
   let gain_max = gain_hi
-  print gain_min gain_max
+  let gain_error_pct = 100*error_hi
+  print gain_min gain_max gain_error_pct
 end
+* end of gain arithmetic
 .endc
 .end

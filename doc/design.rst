@@ -36,6 +36,109 @@ The X, Y and C2 bottom-plate (W) resets are therefore native thick-oxide NMOS (n
 for W), about 200 ohm at ss_cold and flat over 0.8 to 1.0 V. They have no PMOS, which leaked 1.2 uA at ff_hot.
 The native devices need their own implant and spacing in the layout.
 
+Trim and offset
+---------------
+
+The production trim sets the fine current I2 of both halves of the first stage. The P half takes TRIM[3:0] and the
+N half its complement, through four inverters in mdac_cmff, so a step moves the two overshoots in opposite
+directions and their sum, and with it the residue common mode, stays put. Each half has binary legs of 8, 4, 2 and
+1 uA on its 12 uA base, and a 0.5 uA leg that is on while its own TRIM3 is low. Without that leg the mid code
+would sit a whole leg off centre, because 1000 and its complement 0111 differ by one leg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - P legs
+     - N legs
+     - P - N
+   * - 0000
+     - 0.5 uA
+     - 15 uA
+     - -14.5 uA
+   * - 0111
+     - 7.5 uA
+     - 8 uA
+     - -0.5 uA
+   * - 1000
+     - 8 uA
+     - 7.5 uA
+     - +0.5 uA
+   * - 1111
+     - 15 uA
+     - 0.5 uA
+     - +14.5 uA
+
+The legs of both halves always add up to 15.5 uA. A higher code gives the P half more current, a larger overshoot
+and a higher residue at zero input, so it raises the output code, which the tester's trim search relies on.
+
+``benches/s1_offset.sp`` runs stage 1, loaded by stage 2 and fed by the bias block, at zero input through codes
+1000, 0000, 1111 and 1000. On the schematic without mismatch it gives these steps at the input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step a code
+     - range
+   * - tt
+     - 1.27 mV
+     - +-9.5 mV
+   * - ss, 1.8 V, 27 C
+     - 1.17 mV
+     - +-8.7 mV
+   * - ss_cold
+     - 0.70 mV
+     - +-5.2 mV
+   * - ff, 1.8 V, 27 C
+     - 1.28 mV
+     - +-9.6 mV
+   * - ff_hot
+     - 1.58 mV
+     - +-11.9 mV
+
+The step is largest hot and smallest cold. At ss_cold the ZCD's delay shortens when the fine ramp is faster, so
+the overshoot grows more slowly than the current, and the output droops after the second edge by more at the
+higher current (11.8 mV at 27 uA against 6.3 mV at 12.5 uA in the P half). Because the code is found at 1.8 V and
+27 C and then held, a part trimmed at ss keeps only 0.70/1.17 of its correction at ss_cold. At ff_hot one step is
+1.58 mV, just over the 1.5 mV aimed at, while at the trim point it is 1.28 mV.
+
+The offset before trim is larger than this range. Over eight mismatch seeds at tt the same bench gave stage-1
+offsets of -13.3 to +11.4 mV (8.4 mV sd), and almost all of it comes from the second stages of the two ZCDs,
+which the ZCD's offset storage does not cancel (design failure note "Random offset from the ZCD's second stage").
+The fine source and its legs add 0.5 mV sd and everything else less. Without mismatch the stage-1 offset at code
+1000 is 0.5 mV at tt.
+
+In the whole converter, ``signoff sim signoff/vinca.toml offset --corner tt --schematic`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - pre-trim
+     - code
+     - trimmed
+   * - 1
+     - 0.75 mV
+     - 1000
+     - 1.75 mV
+   * - 2
+     - 15.75 mV
+     - 1111
+     - 6.25 mV
+   * - 3
+     - 0.25 mV
+     - 1000
+     - 0.25 mV
+
+Sample 2 runs out of range, and at ss_cold it ends at 11.25 mV from 16.75 mV before trim, again at code 1111,
+while sample 1 stays at -0.25 mV with code 1000 (``--corner ss_cold --schematic --samples 2``). No transfer lost a
+phase in these runs.
+
+The mismatch runs of the stage deck use the kit's _mm models with ``.option seed`` 1 to 8, and were made before
+the trim became differential and before the cells lost their wire estimates. To find one group's share, the other
+devices were given mult=1e12, which enters only the kit's mismatch term and leaves the device unchanged.
+
 Stage 3 current
 ---------------
 
@@ -76,3 +179,133 @@ The converter has about 1,600 transistors. Device evaluation dominates its trans
 selects KLU, trapezoidal integration, abstol 1e-10 A and vntol 10 uV. The XSPICE bridges of the co-simulated logic
 force trtol to 1. Each transient of the tester runs in its own ngspice process, because the Icarus co-simulation
 cannot start a second analysis in one process.
+
+Layout of the first stage
+-------------------------
+
+``layout/mdac_cmff.tcl`` draws mdac_cmff in Magic from the PDK's PCells, and ``make layout`` runs it into
+``build/layout/mdac_cmff.gds`` in about 10 s. Every transistor is a single-finger PCell with its own guard ring,
+and a device wider than 5 um is drawn as equal parallel fingers. The cell is flat. The devices of both halves and
+of the centre column stand in eleven rows that run across the whole cell, and each terminal rises on a stub
+(metal2 from source, drain and ring, metal4 from gate and capacitor plates) into the routing channel above its
+row. There a net gets a metal3 track only as long as its pins need, and nets whose tracks do not overlap share a
+track (0.8 um pitch). A net that reaches several rows joins its tracks with one vertical metal4 strap, placed among
+its own pins where it clears every gate stub, capacitor and other strap. X, Y, the ZCD's inner nodes and the bias
+lines keep the tracks beside them free, and a clock has only supplies beside it. Their straps keep 2 um from other
+straps where there is room.
+
+The capacitor array forms the centre column, with the P half to its right and the N half, in mirrored order, to
+its left. In each half the ZCD row starts with the input pair next to the array and ends with the output
+inverters, right below the gates that Z and ZB drive in the next row, and the cascode-gate drivers stand in the
+two rows below the cascodes they drive. The rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - each half
+     - centre
+   * - 1
+     - input, DAC, transfer and reset switches
+     - phase buffers
+   * - 2
+     - CMFF input and transfer switches
+     - DAC selects
+   * - 3
+     - X and Y resets, Cb, Ck
+     - dummy row of the array
+   * - 4
+     - ZCD, from its input pair out to Z
+     - array
+   * - 5
+     - phase control: the gates on Z and ZB, the enables and the cascode-gate drivers
+     - array
+   * - 6
+     - phase control: the kick and done latches, the cascode-gate pull-ups, and the CMFF's kick switches
+     - dummy row of the array
+   * - 7
+     - cascodes, trim switches and trim inverters of the ramp sources
+     - trim inverters of the N half's code
+   * - 8
+     - phase control: transfer delay and arm latch
+     - bias mirrors
+   * - 9
+     - transfer delay resistor and capacitor
+     -
+   * - 10
+     - fine and trim current sources, VCAS decoupling
+     -
+   * - 11
+     - coarse current source
+     -
+
+The capacitor array holds 48 units of 4.85 um in four rows of twelve, listed from the top (lower case is the P
+half, upper case the N half, d a dummy):
+
+.. code-block:: text
+
+   d d d d d d d d d d d d
+   d A B W S N n s w b a d
+   d N S W B A a b w s n d
+   d d d d d d d d d d d d
+
+a and b are the units of C1a and C1b, w of C2, s and n of the CMFF's Cs to SP and SN. Each half's ten units form
+a 2 x 5 block in which each pair of like units is point-symmetric about the block's centre, so C1a, C1b, C2 and
+both Cs of a half share one centroid. The N block mirrors the P block about the array's centre line. The 28 dummies
+have both plates on VSS, and LVS drops them as shorted dummies. Cb and Ck of each CMFF have their own sizes and sit
+in row 3 of their half. The ZCD input pairs and its second-stage pairs are drawn as ABBA fingers.
+
+The cell measures 311.1 x 271.7 um (84,000 um\ :sup:`2`). ``signoff run signoff/mdac_cmff.toml --only
+lock,drawn,faults`` passes DRC (the PDK's KLayout deck and Magic's rules, zero errors), LVS and extraction. The
+planted fault ``tests/faults/layout_c1_unit_swapped.patch`` turns one C1a unit of the P half into a C1b unit, and
+LVS catches it.
+
+The extracted wiring (``signoff extract signoff/mdac_cmff.toml mdac_cmff``, capacitance to all other nets) is
+still well above the schematic's old estimates of 5 fF on X and Y, 2 fF on the ZCD's nodes and 10 fF on a clock:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - P half
+     - N half
+   * - X
+     - 46 fF
+     - 50 fF
+   * - Y
+     - 46 fF
+     - 48 fF
+   * - ZCD inner nodes (O1A, O1B, G2A, G2B, S2, D2B)
+     - 11 to 18 fF
+     - 10 to 15 fF
+   * - ZCD tails (TAIL1, TAIL2)
+     - 23 and 19 fF
+     - 23 and 19 fF
+   * - Z, ZB
+     - 17 and 39 fF
+     - 15 and 26 fF
+   * - CG1, CG2
+     - 30 and 33 fF
+     - 31 and 32 fF
+   * - KICK
+     - 54 fF
+     - 53 fF
+
+and for the shared clocks PHSE 105 fF, PHSD 86 fF, PHSDB 108 fF, PHTE 131 fF and PHTB 162 fF. About 18 fF of X
+lies between its tracks and the bottom plates of its own C1a, C1b and C2 units, and about 14 fF of Y between its
+tracks and SP and SN. That part is in parallel with the capacitors and loads neither node. Most of the rest is
+the guard ring and stubs of each single-finger device, which only a drawing with shared diffusion and tap rows
+would remove.
+
+At tt the stage works with these loads. ``benches/mdac_tran.sp`` on the extracted netlist (ngspice) gives two ZCD
+edges in each half in every one of the 7 transfers and no phase fault. The residue error is +6 to +27 mV (-15 to
++15 mV on the schematic), the output common mode 0.930 to 0.942 V (0.926 to 0.933 V), the coarse overshoot 38 to
+68 mV (28 to 36 mV) and the kick 78 to 81 mV (85 mV). About +18 mV of the error has the same sign in every
+transfer, an offset between the halves that the schematic does not show. It has not yet been checked against the
+trim range. The loop delay, from X crossing Y to the ramp current switching off, is 3.2 ns against 1.2 ns on the
+schematic, and the larger overshoot follows from it.
+
+In the converter, ``signoff sim signoff/vinca.toml cm3 --corner tt --at vin_cm=0.8`` with the extracted first
+stage gives a third-stage residue common mode of 0.936 to 0.939 V and no phase fault (0.921 to 0.922 V and none
+on the schematic). At ss_cold the same bench gives 0.918 to 0.938 V but 33 phase faults (0.930 to 0.933 V on
+the schematic). The converter benches therefore still simulate the first stage's schematic.

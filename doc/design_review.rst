@@ -1,11 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and arithmetic alone. Each case below failed
-the plan as first written, and the design was changed to cover it. The figures in the failing-case column are
-the reviewers' arithmetic on the plan, not simulations. The last column names the bench or run that shows the
-case in this project. Benches named there are configured in ``signoff/vinca.toml`` and
-print their figures at every corner unless the row says otherwise.
+The plan was worked through before any circuit existed, by reading and arithmetic alone. Each case in the
+first table failed the plan as first written, and the design was changed to cover it. Its failing-case figures
+are arithmetic on the plan, not simulations. The second table holds the faults found in the first cut, by
+reading its netlists and by stage decks and single-bench runs. The last column names the bench or run that
+shows each case. Benches named there are configured in ``signoff/vinca.toml`` and print their figures at every
+corner unless the row says otherwise.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +47,7 @@ print their figures at every corner unless the row says otherwise.
      - major
      - One continuous transient per supply and temperature (halt, alter, resume), interleaved searches,
        three mismatch samples a corner, lean transistor count, minutes set per bench.
-     - The cost per cycle and the time of each bench are recorded in ``doc/cpu_time.rst``.
+     - The cost per cycle and the time of each bench are recorded on the CPU time page.
    * - 5
      - A constant-gm bias makes I2 drift with temperature (x0.67 to x1.48 from the trim point).
      - major
@@ -71,7 +75,8 @@ print their figures at every corner unless the row says otherwise.
      - The power bench could not see the correction logic, which draws nothing in d_cosim.
      - minor
      - The routed logic's power is to be added from the same run's activity once the flow exists.
-     - ``power``. The logic share is open on the pending list until the flow is built.
+     - ``power``. The logic's share is not added yet, because the flow that gives its activity is not built
+       (the flow rows stand on the pending list).
    * - 10
      - The gain bench named no trim code, so it ran the mid code, where the fine source has 0.23 V of
        headroom at ss_cold instead of 0.20 V at code 1111 with 40% more current.
@@ -79,3 +84,107 @@ print their figures at every corner unless the row says otherwise.
      - ``gain1`` converts its whole input set at trim codes 0000, 1000 and 1111 and reports the smallest
        and largest local gain over all three.
      - ``gain1`` at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut (commit 7a32b92, schematic) was read block by block and run in stage decks with a 20 ps maximum
+step and in single benches at one corner each. The rows below keep each fault, its fix or the reason for none,
+and the run that shows it. Figures name their command, on the schematic unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold the C2 bottom-plate reset W (4/0.15 lvt NMOS, 0.72 V of gate drive) could pull W up to VCM
+       but not down, so each residue remembered the one before: gain1 gave 0.817 and 2.562.
+     - serious
+     - X, Y and W resets as native nfet_03v3_nvt (10/0.5, W 4/0.5). gain1 precedes every counted input by a
+       full-scale residue of the opposite sign.
+     - ``signoff sim signoff/vinca.toml gain1 --corner ss_cold`` on commit 0e956b8: -0.694 V for -0.7 V right
+       after +0.682 V, local gains 1.960 to 2.003, no phase fault. ``gain1`` at every corner.
+   * - R2
+     - The trim moved stage 1 by 0.76 mV a step at tt and 0.22 mV at ss_cold, where a droop after the second
+       edge cancelled about 90% of it, against pre-trim offsets of +4.75 to +24.25 mV.
+     - serious
+     - The droop came from the subthreshold X and Y resets of the next stage (fixed with R1). The N half takes
+       the complementary code, which doubles the step, and a half-weight leg centres code 1000. The range is
+       still smaller than the random offset (see R4), so offset_trimmed stands on the pending list.
+     - ``benches/s1_offset.sp`` (trim step at each corner) and ``offset`` at every corner and sample.
+   * - R3
+     - Gain 1.951 at tt: the fine ramp slows from 29 to 25 mV/ns over the output range.
+     - serious
+     - Not the fine source's DC output resistance, which is 2 to 3.3 Mohm (``benches/fine_dc.sp``). The load's
+       capacitance rises by 18% with the output as the PMOS of stage 2's input TGs turns on
+       (``benches/load_cv.sp``). A longer cascode and a smaller PMOS were tried and left most of the
+       compression. Open, on the pending list with the attempts.
+     - ``gain1`` at every corner (gain_min, gain_max and gain_error_pct).
+   * - R4
+     - All nine pre-trim offsets were positive while stage 1 alone is symmetric.
+     - major
+     - Signoff gives sample k the same seed at every corner, so the nine are three draws. The random part comes
+       from the ZCD's second stage, which the offset storage does not cover (8.4 mV sd at the input over eight
+       seeds at tt). Without mismatch the converter's offset is 0.25 mV or less.
+     - ``benches/s1_offset.sp`` and ``benches/zcd_offset.sp`` over seeds; ``offset`` with its samples.
+   * - R5
+     - At a 1 ns maximum step ngspice stepped across ZCD events (48 phase faults at tt). EN2 glitched for 7
+       to 17 ps when Z entered a transfer high.
+     - major
+     - A 0.2 ns maximum step in every converter bench. EN2 takes KICK through its own inverter.
+     - ``signoff sim signoff/vinca.toml cm3 --corner C --at vin_cm=0.8`` at tt, ss_cold and ff_hot, and codes
+       at ss_cold: no phase fault. ``phase_faults`` rows at every corner.
+   * - R6
+     - strongarm_cm at ff_hot: 18.9 mV of threshold movement over input common mode 0.8 to 1.0 V.
+     - minor
+     - Not fixed. The movement is not monotonic in common mode at the hot fast corners (ff_hot_rchigh: 1.6,
+       10.1 and 1.2 mV) and below 3 mV at the slow and skewed cold corners, which points to leakage on the
+       floating capacitor plates during the decision rather than to the charge-domain input itself. It uses
+       about 19 mV of the +-200 mV redundancy of a stage.
+     - ``strongarm_cm`` at every corner (comparator_cm_shift stays on the pending list) and the crossed
+       corners.
+   * - R7
+     - At ss_cold stage 3 ran out of its 48 ns phase in every transfer (15 phase faults in cm3, third-stage
+       common mode 0.787 V).
+     - serious
+     - Stage 3 at the full ramp current, and native resets in the fourth-stage load.
+     - ``signoff sim signoff/vinca.toml cm3 --corner ss_cold --at vin_cm=0.8`` on commit 0e956b8: 0.930 to
+       0.933 V, no phase fault; codes at ss_cold: 0 LSB, no phase fault.
+   * - B1
+     - cm3 read a zero input first and never read its +0.7 V input.
+     - bench
+     - Each input's own third-stage residue is read 150 ns after its sample, and the run lasts 1100 ns.
+     - ``cm3`` at both input common modes and every corner.
+   * - B2
+     - gain1 fed stage 1 from ideal 10 uA sources.
+     - bench
+     - gain1 takes its currents from the bias block.
+     - ``gain1`` at every corner.
+   * - B3
+     - A trim run at the corner's supply and temperature passed the tester's tests.
+     - bench
+     - The stand-in's offset follows supply and temperature, a planted copy of the tester that trims at the
+       corner fails a test, and the tester checks the supply of every transient.
+     - ``tests/test_flow.py`` and ``tests/test_converter.py``.
+   * - B4
+     - Benches and CI named the kit and the ngspice library by absolute path.
+     - bench
+     - Benches leave the model line to signoff (design decks use $PDK_ROOT), and the tester finds the
+       ngspice library beside the ngspice program.
+     - ``.ci/run`` on a clean clone.
+   * - B5
+     - README and the datasheet gave lost fine phases as the cause of every miss.
+     - document
+     - Each miss names the causes that runs showed.
+     - ``signoff/pending``, README and datasheet.
+   * - B6
+     - Documents quoted runs that named no command, cited files by name, and spoke of reviewers.
+     - document
+     - Figures name their command and commit. Figures of earlier design runs whose command was not recorded
+       are marked as such in the design notes and the failure notes.
+     - This page, the design notes and the failure notes.

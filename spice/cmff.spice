@@ -10,10 +10,6 @@ XCSN2 Y SN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCB Y VCM sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9
 * Ck sets the kick, Ck/C_Y times VCM
 XCK Y KN sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79
-* wire estimates
-Cw_y Y VSS 5f
-Cw_sp SP VSS 3f
-Cw_sn SN VSS 3f
 
 * input switches
 * 4/0.15 and 8/0.35 lvt: the MDAC input TG for 100 fF
@@ -43,6 +39,4 @@ XKBP KLB KL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XSKL KN KL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSKHN KN KLB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSKHP KN KL VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wire estimate
-Cw_kn KN VSS 2f
 .ends cmff

@@ -21,13 +21,6 @@ XB5N PHTB PHT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XB5P PHTB PHT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB6N PHTE PHTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB6P PHTE PHTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* clock line wire estimates
-Cw_phse PHSE VSS 10f
-Cw_phseb PHSEB VSS 10f
-Cw_phsd PHSD VSS 10f
-Cw_phsdb PHSDB VSS 10f
-Cw_phte PHTE VSS 10f
-Cw_phtb PHTB VSS 10f
 
 * bias
 * 20/1 lvt diode: 10 uA ramp reference at low overdrive, unit of the source mirrors
@@ -66,12 +59,6 @@ XC1B1P XP BBP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XC1B2P XP BBP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XC21P XP WP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XC22P XP WP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* wire estimates
-Cw_xP XP VSS 5f
-Cw_baP BAP VSS 3f
-Cw_bbP BBP VSS 3f
-Cw_wP WP VSS 3f
-Cw_voutP VOUTP VSS 10f
 
 * P half input switches
 * 4/0.15 and 8/0.35 lvt TG for 100 fF: the NMOS carries the low inputs and the PMOS the high ones
@@ -120,12 +107,6 @@ XC1B1N XN BBN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XC1B2N XN BBN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XC21N XN WN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XC22N XN WN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* wire estimates
-Cw_xN XN VSS 5f
-Cw_baN BAN VSS 3f
-Cw_bbN BBN VSS 3f
-Cw_wN WN VSS 3f
-Cw_voutN VOUTN VSS 10f
 
 * N half input switches
 XSAIN_N BAN PHSD VINN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -153,7 +134,15 @@ XSPR_N VOUTN PREN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * N half blocks
 XZCD_N VDD VSS XN YN VCM IZCD PHSE ZN ZBN zcd
 XCMFF_N VDD VSS VINP VINN VCM PHSE PHSD PHSDB PHTE PHTB KICKN YN cmff
-* mid-code trim, so the halves are built alike
-XSRC_N VDD VSS IRAMP IZCD CG1N CG2N VDD VSS VSS VSS VCASN VOUTN csrc
+* complementary trim code, so a step moves both halves and the common mode stays put
+XTI3N TRIM3B TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI3P TRIM3B TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI2N TRIM2B TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI2P TRIM2B TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI1N TRIM1B TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI1P TRIM1B TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI0N TRIM0B TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI0P TRIM0B TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSRC_N VDD VSS IRAMP IZCD CG1N CG2N TRIM3B TRIM2B TRIM1B TRIM0B VCASN VOUTN csrc
 XCTL_N VDD VSS VCASN PHTE ZN ZBN PREN KICKN KICKBN EN1N EN2N CG1N CG2N phase_ctl
 .ends mdac_cmff

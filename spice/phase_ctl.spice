@@ -15,8 +15,6 @@ XICP PRE PHTD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * minimum inverter
 XIDN PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIDP PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* wire estimate
-Cw_pre PRE VSS 3f
 
 * kick latch, set by the first edge
 * minimum NOR2 pair, PMOS three times wide for the series pair
@@ -28,8 +26,6 @@ XK2NA KICKB Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XK2NB KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK2PA KP2 Z VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XK2PB KICKB KICK KP2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* wire estimate
-Cw_kick KICK VSS 3f
 
 * EN2 takes KICK through its own inverter. KICKB falls before KICK rises when Z enters a transfer
 * high, which let EN2 glitch for 7 to 17 ps.
@@ -86,8 +82,6 @@ XG1PK CG1 KICKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XG1NZ CG1 ZB G1N1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XG1NP G1N1 PREB G1N2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XG1NK G1N2 KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* wire estimate
-Cw_cg1 CG1 VSS 3f
 
 * fine cascode gate driver, between VCAS and VDD
 * The low side pulls to VCAS through lvt NMOS, so it still reaches VCAS at ff_hot.
@@ -99,6 +93,4 @@ XG2PD CG2 DONEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XG2NZ CG2 ZB G2N1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG2NK G2N1 KICK G2N2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG2ND G2N2 DONEB VCAS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire estimate
-Cw_cg2 CG2 VSS 3f
 .ends phase_ctl

@@ -14,9 +14,6 @@ XM1B O1B INN TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=
 * 0.8/0.5 lvt diodes: gain about 4, pole near 0.3 ns
 XM2A O1A O1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XM2B O1B O1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* wire estimates
-Cw_o1a O1A VSS 2f
-Cw_o1b O1B VSS 2f
 
 * offset storage
 * 40 fF: ten times the second-stage gate
@@ -33,18 +30,12 @@ XM3B D2B G2B TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=
 * 2/0.5 lvt mirror: output swings to VDD
 XM4B D2B D2B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4A S2 D2B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wire estimate
-Cw_s2 S2 VSS 2f
 
 * threshold inverter
 * 1/1 at 0.15: threshold low in the swing, so the rising edge trips early
 XM5N ZB S2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5P ZB S2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire estimate
-Cw_zb ZB VSS 2f
 * 0.65/1.3: drives the edge-counting latches
 XM6N Z ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XM6P Z ZB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* wire estimate
-Cw_z Z VSS 3f
 .ends zcd
