@@ -142,6 +142,19 @@ The offset runs were made with ``--samples 0``. A run with a mismatch sample loa
      - 27 decisions
      - 277 s
 
+Measured sign-off run
+---------------------
+
+``.ci/run`` on a clean clone of commit 31fd93f, on 8 cores, under ``/usr/bin/time``: 81 minutes of wall time
+and 30,911 s of CPU time (user and system, the layout, the unit tests and both configurations), so about 515
+core-minutes. Every converter bench and gain1 simulated the drawn first stage's extracted netlist. The offset runs
+took 1,601 to 1,980 s each (29 to 36 cycles), and the first stage's own configuration took 860 s of wall time for
+its three gain1 runs. That is about 2.9 times the 180 core-minutes a two-core machine can give in CI's 120
+minutes, so this run fits an 8-core machine only. The projection below was made before the extracted stage was
+in the benches. The offset runs at tt took 1,601 to 1,763 s here against 1,249 s for the schematic run above, so
+the extracted netlist adds to a cycle, but that run and this one shared the machine differently, and the share
+of each was not measured apart.
+
 Projected total
 ---------------
 

@@ -6,8 +6,10 @@ switched-capacitor CMFF feed a 3-bit StrongARM flash, and the correction logic f
 cycles after each sample. Its main figure is the input-referred offset after a 4-bit trim of the first stage's
 fine current.
 
-Status: first cut, schematic only. No block is drawn yet, and the real-number model, the logic's own bench and
-its OpenROAD flow are not built. Several binding rows are still missed (see Performance).
+Status: the first stage is drawn (DRC clean, LVS match) and every converter run simulates its extracted netlist.
+The drawn stage converts at tt, but its wiring triples the ZCD loop delay, so it loses transfers at ss_cold and
+ff_hot. The real-number model, the logic's own bench and its OpenROAD flow are not built. Several binding rows are
+still missed (see Performance).
 
 Pins
 ----
@@ -42,7 +44,7 @@ Pins
    * - TRIM[3:0]
      - in
      - static logic
-     - fine-current trim of stage 1's P half, mid code 1000
+     - fine-current trim of stage 1, the P half on the code and the N half on its complement, mid code 1000
    * - RST_N
      - in
      - logic
@@ -70,9 +72,10 @@ file.
 Performance
 -----------
 
-All figures are from the schematic, in one ``signoff run signoff/vinca.toml`` of commit 7a32b92 by ``.ci/run``
-on a clean clone (58 minutes on 8 cores). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V,
-125 C, passives low). Offset rows carry three mismatch samples at each corner.
+All figures are from one ``signoff run`` of both configurations of commit 31fd93f, made by ``.ci/run`` on a clean
+clone (8 cores). The first stage is simulated from its extracted layout (capacitance only), every other block
+from its schematic. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C,
+passives low). Offset rows carry three mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -83,11 +86,11 @@ on a clean clone (58 minutes on 8 cores). Corners: tt (1.8 V, 27 C), ss_cold (1.
      - status
    * - offset after trim
      - within +-12 mV
-     - -0.25 to 13.75 mV
-     - missed at ss_cold sample 2
+     - -9.75 to +7.75 mV
+     - met
    * - offset before trim
      - reported
-     - 4.75 to 24.25 mV
+     - -25.25 to +11.75 mV
      -
    * - code error at 16 DC inputs, tt
      - 1 LSB
@@ -95,19 +98,19 @@ on a clean clone (58 minutes on 8 cores). Corners: tt (1.8 V, 27 C), ss_cold (1.
      - met
    * - code error at 16 DC inputs, every corner
      - 1 LSB
-     - 0 LSB at tt and ff_hot, 5 LSB at ss_cold
+     - 0 LSB at tt, 1 LSB at ff_hot, 4 LSB at ss_cold
      - missed at ss_cold
    * - third-stage residue common mode
      - 0.84 to 0.96 V
-     - 0.787 to 0.915 V
-     - high side met, low side missed
+     - 0.898 to 0.939 V
+     - met
    * - first-stage residue gain
      - 1.98 to 2.02
-     - 1.951 to 1.991 at tt, 1.948 to 1.989 at ff_hot, 0.817 to 2.562 at ss_cold
+     - 1.968 to 2.008 at tt; no figure at ss_cold and ff_hot, where the drawn stage loses transfers
      - missed
    * - power at 10 MS/s, tt
      - 1.5 mW
-     - 0.953 mW (0.917 mW from VDD, the rest from the references)
+     - 1.158 mW (1.110 mW from VDD, the rest from the references)
      - met
    * - bias start-up, smallest reference current
      - 5 uA
@@ -118,13 +121,11 @@ on a clean clone (58 minutes on 8 cores). Corners: tt (1.8 V, 27 C), ss_cold (1.
      - 59.6 deg
      - met
 
-The converter benches take a 0.2 ns maximum step, since a 1 ns step let ngspice step over whole ZCD events
-(``doc/failures/mdac-09-lost-fine-phases.rst``). With it, tt and ff_hot convert every code exactly, and the
-misses left are at ss_cold, where 15 to 64 transfers a converter run still lose their fine phase. The review of
-the first cut (Circuit, R1 and R7) traced them with stage decks at ss_cold: the top-plate and bottom-plate resets
-are weak NMOS switches in subthreshold at that corner, and stage 3's ramps run about 25% slow, so it runs out of
-its phase. The same resets leave a memory of the previous residue in stage 1, which gives the gain of 0.817 and
-2.562 at ss_cold. The gain of 1.95 at tt and ff_hot is the fine source's output resistance (R3). The trimmed
-offset misses because the trim's range is smaller than the pre-trim offsets, which are all positive (R2 and R4).
-Power excludes the correction logic, which draws nothing in d_cosim; its share is to be added from the routed
-logic.
+The drawn first stage's wiring (X and Y 46 to 50 fF, the ZCD's inner nodes 11 to 23 fF, the cascode-gate and kick
+nodes 30 to 54 fF) stretches the loop delay from 1.2 ns on the schematic to 3.2 ns at tt and 3.7 ns at ss_cold.
+The coarse overshoot then reaches 60 to 70 mV against a kick of about 80 mV, so a full-scale transfer can miss its
+second ZCD edge, which gives the phase faults and the 4 LSB at ss_cold. On the schematic, before the block was
+drawn, the same circuits made no phase fault in cm3 (input common mode 0.8 V) at any corner and converted every code at ss_cold. The gain
+is short of 1.98 on the schematic too, because the fine ramp slows as stage 2's input capacitance rises with the
+output. The trim is differential (the N half takes the complementary code) with about 1.3 mV a step at tt. Power
+excludes the correction logic, which draws nothing in d_cosim. Its share is to be added from the routed logic.

@@ -175,10 +175,13 @@ in the gap before tracking.
 Simulation of the whole converter
 ---------------------------------
 
-The converter has about 1,600 transistors. Device evaluation dominates its transient, so the sign-off option line
+The converter has 1,605 transistors. Device evaluation dominates its transient, so the sign-off option line
 selects KLU, trapezoidal integration, abstol 1e-10 A and vntol 10 uV. The XSPICE bridges of the co-simulated logic
-force trtol to 1. Each transient of the tester runs in its own ngspice process, because the Icarus co-simulation
-cannot start a second analysis in one process.
+make ngspice drop trtol to 1, and ``xtrtol=7`` gives it back. The converter benches take a 0.2 ns maximum step,
+because a longer one lets ngspice step across a whole ZCD event. Each transient of the tester runs in its own
+ngspice process, because the Icarus co-simulation cannot start a second analysis in one process. Loading the deck
+takes 6 to 8 s with signoff's start-up lines, so that costs little. A 100 ns cycle costs about 37 to 46 s of CPU
+time on a loaded machine, and the CPU time page gives the cost of every bench.
 
 Layout of the first stage
 -------------------------

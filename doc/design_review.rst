@@ -115,7 +115,9 @@ and the run that shows it. Figures name their command, on the schematic unless t
      - serious
      - The droop came from the subthreshold X and Y resets of the next stage (fixed with R1). The N half takes
        the complementary code, which doubles the step, and a half-weight leg centres code 1000. The range is
-       still smaller than the random offset (see R4), so offset_trimmed stands on the pending list.
+       still smaller than the random offset (see R4). In the sign-off run of commit 31fd93f (extracted first
+       stage) the trimmed offset is -9.75 to +7.75 mV over the nine runs, within the +-12 mV row, but not within
+       the +-6 mV stretch row.
      - ``benches/s1_offset.sp`` (trim step at each corner) and ``offset`` at every corner and sample.
    * - R3
      - Gain 1.951 at tt: the fine ramp slows from 29 to 25 mV/ns over the output range.
@@ -137,8 +139,9 @@ and the run that shows it. Figures name their command, on the schematic unless t
        to 17 ps when Z entered a transfer high.
      - major
      - A 0.2 ns maximum step in every converter bench. EN2 takes KICK through its own inverter.
-     - ``signoff sim signoff/vinca.toml cm3 --corner C --at vin_cm=0.8`` at tt, ss_cold and ff_hot, and codes
-       at ss_cold: no phase fault. ``phase_faults`` rows at every corner.
+     - ``signoff sim signoff/vinca.toml cm3 --corner C --at vin_cm=0.8`` at tt, ss_cold and ff_hot (schematic,
+       commit 0e956b8 with the bench repairs of f33af0e), and codes at ss_cold (schematic, 0e956b8): no phase
+       fault. ``phase_faults`` rows at every corner; the extracted first stage's faults are on the pending list.
    * - R6
      - strongarm_cm at ff_hot: 18.9 mV of threshold movement over input common mode 0.8 to 1.0 V.
      - minor

@@ -41,5 +41,11 @@ switching off is 3.2 ns at tt and 3.7 ns at ss_cold against 1.2 ns on the schema
 nearly doubles and the fine phase of a large transfer runs out of time. The wiring is still 2 to 3 times the figures
 we aimed for (X and Y 20 fF, the ZCD's inner nodes 8 fF, Z, ZB, CG1, CG2 and KICK 15 fF, a clock 60 fF), because
 each single-finger device keeps its own guard ring and stubs. Shared diffusion and tap rows, and a ZCD and
-cascode-gate drivers sized for the drawn loads, are the next steps. Until then the converter benches simulate the
-first stage's schematic.
+cascode-gate drivers sized for the drawn loads, are the next steps.
+
+A second attempt doubled the ZCD reference current (bias XMZ1 to XMZ3 at 10/2 on a copy of commit 31fd93f's
+tree, extracted first stage): cm3 at ss_cold and input common mode 0.8 V still gave 19 phase faults, and the
+third-stage common mode rose to 0.951 to 0.957 V, next to its 0.96 V limit, so it was not kept.
+
+The converter benches simulate the extracted first stage all the same, so the rows it misses at ss_cold stand on
+the pending list with this cause.

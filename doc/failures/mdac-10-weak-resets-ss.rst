@@ -20,5 +20,9 @@ about 200 ohm at ss_cold and flat over 0.8 to 1.0 V, and stage 3 runs at the ful
 0e956b8 (schematic): ``signoff sim signoff/vinca.toml cm3 --corner ss_cold --at vin_cm=0.8`` gave a third-stage
 residue common mode of 0.930 to 0.933 V with no phase fault, and ``signoff sim signoff/vinca.toml gain1
 --corner ss_cold`` gave no phase fault and no residue history (-0.694 V for -0.7 V right after a +0.682 V
-residue), with local gains of 1.960 to 2.003. The low end, 1.960 against 1.98, comes from the fine source's output
-resistance, which is a separate fault.
+residue), with local gains of 1.960 to 2.003. The low end, 1.960 against 1.98, is a separate fault (design failure
+"First-stage gain below 1.98").
+
+The native reset has a cost at ff_hot. When the preset pulls X of the high-output half down to 0.34 to 0.45 V,
+the reset leaks with its gate at 0 V (113 nA at 0.55 V and 3.4 uA at 0.4 V, against 22 pA at ss_cold), which
+puts 1.1 to 1.4 fC onto X, 12 to 15 mV at the output.
