@@ -73,7 +73,10 @@ The legs of both halves always add up to 15.5 uA. A higher code gives the P half
 and a higher residue at zero input, so it raises the output code, which the tester's trim search relies on.
 
 ``benches/s1_offset.sp`` runs stage 1, loaded by stage 2 and fed by the bias block, at zero input through codes
-1000, 0000, 1111 and 1000. On the schematic without mismatch it gives these steps at the input:
+1000, 0000, 1111 and 1000. On the schematic without mismatch (ngspice on the trim circuit that commit 31fd93f
+holds, before the wire estimates were removed) it gives these steps at the input. At ff_hot the step, 1.58 mV,
+is over the 1.5 mV that the trim is meant to keep; scaling the legs by 0.94 would mend it at the cost of range,
+which is already short, so it was left:
 
 .. list-table::
    :header-rows: 1
