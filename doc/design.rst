@@ -19,8 +19,10 @@ full-swing NOR gates of Z that set the edge-counting latches and serve as probes
 24/0.5 driven between 0 and VDD. I2's is a standard PMOS 16/0.5 driven between VCAS and VDD. Standard-Vt cascodes
 are used because an lvt cascode at zero gate drive leaks into the floating output (0.6 uA at ff_hot).
 
-The "flip-flops" of the plan are three set-reset latches (KICK, ARM and DONE), all reset by the preset. Only the
-ZB edge is in the switch-off path. EN2 takes KICK through its own inverter. Taken from the latch's other output,
+The "flip-flops" of the plan are three set-reset latches (KICK, ARM and DONE), all reset by the preset, and a
+fourth, READY, that is set once Z has been low after the preset and gates the kick latch's set input. Without it
+a Z still high from the auto-zero when the preset ended counted as the first edge (design failure note "Transfer
+phase too short on the extracted first stage"). Only the ZB edge is in the switch-off path. EN2 takes KICK through its own inverter. Taken from the latch's other output,
 KICKB, it glitched for 7 to 17 ps when Z entered a transfer high, because KICKB falls before KICK rises.
 
 Switches at VCM
@@ -261,7 +263,9 @@ both Cs of a half share one centroid. The N block mirrors the P block about the 
 have both plates on VSS, and LVS drops them as shorted dummies. Cb and Ck of each CMFF have their own sizes and sit
 in row 3 of their half. The ZCD input pairs and its second-stage pairs are drawn as ABBA fingers.
 
-The cell measures 311.1 x 271.7 um (84,000 um\ :sup:`2`). ``signoff run signoff/mdac_cmff.toml --only
+The cell measures 371.4 x 272.5 um (101,000 um\ :sup:`2`); it was 311.1 x 271.7 um before the ZCD, the kick
+path and the coarse source were widened and the ready latch was added (design failure note "Transfer phase too
+short on the extracted first stage"). ``signoff run signoff/mdac_cmff.toml --only
 lock,drawn,faults`` passes DRC (the PDK's KLayout deck and Magic's rules, zero errors), LVS and extraction. The
 planted fault ``tests/faults/layout_c1_unit_swapped.patch`` turns one C1a unit of the P half into a C1b unit, and
 LVS catches it.
@@ -277,29 +281,29 @@ still well above the schematic's old estimates of 5 fF on X and Y, 2 fF on the Z
      - N half
    * - X
      - 46 fF
-     - 50 fF
+     - 51 fF
    * - Y
-     - 46 fF
      - 48 fF
+     - 49 fF
    * - ZCD inner nodes (O1A, O1B, G2A, G2B, S2, D2B)
-     - 11 to 18 fF
-     - 10 to 15 fF
+     - 12 to 20 fF
+     - 12 to 16 fF
    * - ZCD tails (TAIL1, TAIL2)
-     - 23 and 19 fF
-     - 23 and 19 fF
+     - 29 and 23 fF
+     - 29 and 24 fF
    * - Z, ZB
-     - 17 and 39 fF
-     - 15 and 26 fF
+     - 20 and 48 fF
+     - 18 and 42 fF
    * - CG1, CG2
-     - 30 and 33 fF
-     - 31 and 32 fF
-   * - KICK
-     - 54 fF
-     - 53 fF
+     - 32 and 34 fF
+     - 32 and 33 fF
+   * - KICK, KN
+     - 57 and 27 fF
+     - 60 and 27 fF
 
-and for the shared clocks PHSE 105 fF, PHSD 86 fF, PHSDB 108 fF, PHTE 131 fF and PHTB 162 fF. About 18 fF of X
-lies between its tracks and the bottom plates of its own C1a, C1b and C2 units, and about 14 fF of Y between its
-tracks and SP and SN. That part is in parallel with the capacitors and loads neither node. Most of the rest is
+and for the shared clocks PHSE 102 fF, PHSD 85 fF, PHSDB 109 fF, PHTE 132 fF and PHTB 158 fF. About 18 to 20 fF
+of X lies between its tracks and the bottom plates of its own C1a, C1b and C2 units, and about 13 fF of Y between
+its tracks and SP and SN. Y and KN share 3.8 fF in each half, in parallel with Ck. That part is in parallel with the capacitors and loads neither node. Most of the rest is
 the guard ring and stubs of each single-finger device, which only a drawing with shared diffusion and tap rows
 would remove.
 

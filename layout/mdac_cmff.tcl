@@ -495,13 +495,17 @@ proc build_cell {cell rows ports} {
     }
     set height $y
 
-    # straps, the nets with most pins first
+    # straps, the kick nodes first, then the nets with most pins. The kick node KN drives Y through
+    # Ck, and a strap of KN beside Y's added 3.5 fF to Y in one half only, which made that half's kick
+    # 10 mV larger.
     set strap_x [dict create]
     set straps {}
     set order [lsort -decreasing -command {apply {{a b} {
         upvar pin_xs p
         expr {[llength [dict get $p $a]] - [llength [dict get $p $b]]}
     }}} $strapped]
+    set first [lsearch -all -inline -glob $order *.KN]
+    set order [concat $first [lsearch -all -inline -not -glob $order *.KN]]
     foreach net $order {
         set tys {}
         foreach y0 $channel_y assign $assigns {
@@ -518,7 +522,11 @@ proc build_cell {cell rows ports} {
             for {set d 0} {$found eq "" && ($middle - $d >= $lo || $middle + $d <= $hi)} {incr d 10} {
                 foreach sx [list [expr {$middle - $d}] [expr {$middle + $d}]] {
                     if {$sx < $lo || $sx > $hi} continue
-                    if {[strap_free $net $sx $y1 $y2 $row_spans $row_pins $row_obstacles $straps $wide]} { set found $sx; break }
+                    if {[strap_free $net $sx $y1 $y2 $row_spans $row_pins $row_obstacles $straps $wide]} {
+                        set found $sx
+                        if {!$wide} { puts "$cell: strap of $net without the 2 um clearance" }
+                        break
+                    }
                 }
             }
         }
@@ -604,17 +612,17 @@ proc row_width {items} {
 # matched pair: names, pair, kit device, w and l of each, then the terminals of each; capacitors: name, cap, w, l, top plate, bottom plate; resistors: name, kit device, l, ends, body.
 
 set zcd {
-    {XM1A/XM1B pair nfet_01v8_lvt 6 0.3 {O1A INP TAIL1 VSS} {O1B INN TAIL1 VSS}}
-    {XM3A/XM3B pair nfet_01v8_lvt 4 0.3 {S2 G2A TAIL2 VSS} {D2B G2B TAIL2 VSS}}
-    {XMT1 nfet_01v8 8 1 TAIL1 VBN VSS VSS}
-    {XMT2 nfet_01v8 10 1 TAIL2 VBN VSS VSS}
+    {XM1A/XM1B pair nfet_01v8_lvt 9 0.3 {O1A INP TAIL1 VSS} {O1B INN TAIL1 VSS}}
+    {XM3A/XM3B pair nfet_01v8_lvt 6 0.3 {S2 G2A TAIL2 VSS} {D2B G2B TAIL2 VSS}}
+    {XMT1 nfet_01v8 12 1 TAIL1 VBN VSS VSS}
+    {XMT2 nfet_01v8 15 1 TAIL2 VBN VSS VSS}
     {XSAN nfet_01v8_lvt 1 0.15 G2A AZ VCM VSS}
     {XSBN nfet_01v8_lvt 1 0.15 G2B AZ VCM VSS}
     break
-    {XM2A pfet_01v8_lvt 0.8 0.5 O1A O1A VDD VDD}
-    {XM2B pfet_01v8_lvt 0.8 0.5 O1B O1B VDD VDD}
-    {XM4B pfet_01v8_lvt 2 0.5 D2B D2B VDD VDD}
-    {XM4A pfet_01v8_lvt 2 0.5 S2 D2B VDD VDD}
+    {XM2A pfet_01v8_lvt 1.2 0.5 O1A O1A VDD VDD}
+    {XM2B pfet_01v8_lvt 1.2 0.5 O1B O1B VDD VDD}
+    {XM4B pfet_01v8_lvt 3 0.5 D2B D2B VDD VDD}
+    {XM4A pfet_01v8_lvt 3 0.5 S2 D2B VDD VDD}
     {XM5N nfet_01v8 1 0.15 ZB S2 VSS VSS}
     {XM5P pfet_01v8 1 0.15 ZB S2 VDD VDD}
     {XM6N nfet_01v8 0.65 0.15 Z ZB VSS VSS}
@@ -642,7 +650,7 @@ set csrc {
     {XIT0N nfet_01v8 0.42 0.15 TB0 TRIM0 VSS VSS}
     {XIT0P pfet_01v8 0.42 0.15 TB0 TRIM0 VDD VDD}
     break
-    {XM1C pfet_01v8_lvt 120 1 A1 VBP VDD VDD}
+    {XM1C pfet_01v8_lvt 145 1 A1 VBP VDD VDD}
     break
     {XM1F pfet_01v8_lvt 30 1 A2 VBP VDD VDD}
     {XM1T3 pfet_01v8_lvt 20 1 T3 VBP VDD VDD}
@@ -664,15 +672,25 @@ set phase_ctl {
     {XIDP pfet_01v8 0.84 0.15 PREB PRE VDD VDD}
     {XK1NA nfet_01v8 0.42 0.15 KICK PRE VSS VSS}
     {XK1NB nfet_01v8 0.42 0.15 KICK KICKB VSS VSS}
-    {XK1PA pfet_01v8 1.26 0.15 KP1 PRE VDD VDD}
-    {XK1PB pfet_01v8 1.26 0.15 KICK KICKB KP1 VDD}
-    {XK2NA nfet_01v8 0.42 0.15 KICKB Z VSS VSS}
+    {XK1PA pfet_01v8 3 0.15 KP1 PRE VDD VDD}
+    {XK1PB pfet_01v8 3 0.15 KICK KICKB KP1 VDD}
+    {XK2NA nfet_01v8 2 0.15 KICKB Z KN1 VSS}
+    {XK2NR nfet_01v8 2 0.15 KN1 RDY VSS VSS}
+    {XK2PR pfet_01v8 1.26 0.15 KP2 RDY VDD VDD}
+    {XR1NA nfet_01v8 0.42 0.15 RDY PRE VSS VSS}
+    {XR1NB nfet_01v8 0.42 0.15 RDY RDYB VSS VSS}
+    {XR1PA pfet_01v8 1.26 0.15 RP1 PRE VDD VDD}
+    {XR1PB pfet_01v8 1.26 0.15 RDY RDYB RP1 VDD}
+    {XR2NA nfet_01v8 0.42 0.15 RDYB ZB VSS VSS}
+    {XR2NB nfet_01v8 0.42 0.15 RDYB RDY VSS VSS}
+    {XR2PA pfet_01v8 1.26 0.15 RP2 ZB VDD VDD}
+    {XR2PB pfet_01v8 1.26 0.15 RDYB RDY RP2 VDD}
     {XK2NB nfet_01v8 0.42 0.15 KICKB KICK VSS VSS}
     {XK2PA pfet_01v8 1.26 0.15 KP2 Z VDD VDD}
     {XK2PB pfet_01v8 1.26 0.15 KICKB KICK KP2 VDD}
     {XKIN nfet_01v8 0.42 0.15 KICKN KICK VSS VSS}
     {XKIP pfet_01v8 0.84 0.15 KICKN KICK VDD VDD}
-    {XRD res_high_po_0p35 63 DA DR VSS}
+    {XRD res_high_po_0p35 32 DA DR VSS}
     break
     {XE1NA nfet_01v8 0.42 0.15 EN1 PRE VSS VSS}
     {XE1NB nfet_01v8 0.42 0.15 EN1 Z VSS VSS}
@@ -737,14 +755,14 @@ set cmff {
     {XSNTP pfet_01v8_lvt 2 0.35 SN PHTB VCM VDD}
     break
     {XKLNA nfet_01v8 0.42 0.15 KL PHTB VSS VSS}
-    {XKLNB nfet_01v8 0.42 0.15 KL KICK VSS VSS}
+    {XKLNB nfet_01v8 1 0.15 KL KICK VSS VSS}
     {XKLPA pfet_01v8 1.26 0.15 KLP PHTB VDD VDD}
     {XKLPB pfet_01v8 1.26 0.15 KL KICK KLP VDD}
-    {XKBN nfet_01v8 0.42 0.15 KLB KL VSS VSS}
-    {XKBP pfet_01v8 0.84 0.15 KLB KL VDD VDD}
-    {XSKL nfet_01v8 1 0.15 KN KL VSS VSS}
-    {XSKHN nfet_01v8_lvt 1 0.15 KN KLB VCM VSS}
-    {XSKHP pfet_01v8_lvt 2 0.35 KN KL VCM VDD}
+    {XKBN nfet_01v8 0.84 0.15 KLB KL VSS VSS}
+    {XKBP pfet_01v8 1.68 0.15 KLB KL VDD VDD}
+    {XSKL nfet_01v8 2 0.15 KN KL VSS VSS}
+    {XSKHN nfet_01v8_lvt 3 0.15 KN KLB VCM VSS}
+    {XSKHP pfet_01v8_lvt 6 0.35 KN KL VCM VDD}
 }
 
 set zcd_ports {VDD VSS INP INN VCM VBN AZ Z ZB}
@@ -771,7 +789,7 @@ set switches {
     {XSWTN nfet_01v8_lvt 4 0.15 W PHTE OUT VSS}
     {XSWTP pfet_01v8_lvt 8 0.35 W PHTB OUT VDD}
     {XSWRN nfet_03v3_nvt 4 0.5 W PHSD VCM VSS}
-    {XSPR nfet_01v8 2 0.15 OUT PRE VSS VSS}
+    {XSPR nfet_01v8 4 0.15 OUT PRE VSS VSS}
     {XSXN nfet_03v3_nvt 10 0.5 X PHSE VCM VSS}
 }
 
@@ -882,7 +900,8 @@ set half_rows {
         zcd:XM4A zcd:XM4B zcd:XM5N zcd:XM5P zcd:XM6N zcd:XM6P}
     {ctl:XG2ND ctl:XG2NK ctl:XG1NK ctl:XG1NP ctl:XE2NA ctl:XE2NC ctl:XE2PA ctl:XE2PC ctl:XE1NA ctl:XE1NC
         ctl:XE1PA ctl:XE1PC ctl:XSDNB ctl:XSDPB ctl:XG2NZ ctl:XG1NZ ctl:XG2PZ ctl:XG1PZ ctl:XSDPA ctl:XSDNA
-        ctl:XE2PB ctl:XE2NB ctl:XE1PB ctl:XE1NB ctl:XK2PB ctl:XK2NB ctl:XK2PA ctl:XK2NA}
+        ctl:XE2PB ctl:XE2NB ctl:XE1PB ctl:XE1NB ctl:XK2PB ctl:XK2NB ctl:XK2PA ctl:XK2NA ctl:XK2NR ctl:XK2PR
+        ctl:XR2NA ctl:XR2PA ctl:XR2NB ctl:XR2PB ctl:XR1NB ctl:XR1PB ctl:XR1NA ctl:XR1PA}
     {cmff:XSKHP cmff:XSKHN cmff:XSKL cmff:XKBP cmff:XKBN cmff:XKLPA cmff:XKLNA cmff:XKLPB cmff:XKLNB
         ctl:XD2PB ctl:XD2PA ctl:XD2NB ctl:XD2NA ctl:XD1PB ctl:XD1PA ctl:XD1NB ctl:XD1NA
         ctl:XKIP ctl:XKIN ctl:XK1PB ctl:XK1PA ctl:XK1NB ctl:XK1NA ctl:XG2PD ctl:XG2PK ctl:XG1PK ctl:XG1PP}

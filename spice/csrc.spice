@@ -11,8 +11,9 @@ XMBN VCAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XCB VCAS VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * coarse source
-* 120/1 lvt: 60 uA, six times the 20/1 reference, low overdrive
-XM1C A1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* 145/1 lvt: 72.5 uA, 7.25 times the 20/1 reference, low overdrive. At 60 uA the largest transfer
+* at ss_cold ended its coarse ramp too late for the fine phase to finish within the phase.
+XM1C A1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=145 l=1 ad=42.05 as=42.05 pd=290.58 ps=290.58
 * 24/0.5 standard PMOS, gate switched between VSS and VDD. I1 only has to reach about 1.1 V, and the
 * high threshold keeps the leakage into the floating output in the picoamperes at ff_hot.
 XM2C OUT CG1 A1 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58

@@ -91,8 +91,8 @@ XSXN_P XP PHSE VCM VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=2
 * capacitance as Y when their resets inject. Native for the same reason as X, so W reaches VCM
 * from either side and a residue leaves no trace in the next one.
 XSWRN_P WP PHSD VCM VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2/0.15: discharges the output within the preset
-XSPR_P VOUTP PREP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/0.15: discharges the output and the next stage's inputs within the shorter preset
+XSPR_P VOUTP PREP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * P half blocks
 XZCD_P VDD VSS XP YP VCM IZCD PHSE ZP ZBP zcd
@@ -129,7 +129,7 @@ XSWTP_N WN PHTB VOUTN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32
 * N half reset switches
 XSXN_N XN PHSE VCM VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSWRN_N WN PHSD VCM VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSPR_N VOUTN PREN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPR_N VOUTN PREN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * N half blocks
 XZCD_N VDD VSS XN YN VCM IZCD PHSE ZN ZBN zcd

@@ -2,10 +2,12 @@
 .subckt phase_ctl VDD VSS VCAS PHT Z ZB PRE KICK KICKB EN1 EN2 CG1 CG2
 
 * preset delay
-* minimum inverter into a 66 kohm, 50 fF RC: about 2.5 ns on both edges of PHT
+* minimum inverter into a 34 kohm, 50 fF RC. With 66 kohm the preset lasted 8.7 ns at ss_cold
+* (resistors and capacitors high, extracted wiring), time the ramps needed; now 6 ns there and
+* 2.9 ns at ff_hot, where the output has still settled to 30 mV when it ends.
 XIAN DA PHT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIAP DA PHT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRD DA DR VSS sky130_fd_pr__res_high_po_0p35 l=63
+XRD DA DR VSS sky130_fd_pr__res_high_po_0p35 l=32
 XCD DR VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XIBN PHTD DR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIBP PHTD DR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -16,15 +18,32 @@ XICP PRE PHTD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XIDN PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIDP PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* kick latch, set by the first edge
-* minimum NOR2 pair, PMOS three times wide for the series pair
+* ready latch, set once Z has been low after the preset
+* At ff_hot the ZCD's second stage sometimes had not yet come down from its auto-zero level when
+* the preset ended, so a stale Z set the kick latch at once and the transfer made one edge.
+* minimum NOR2 pair
+XR1NA RDY PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR1NB RDY RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR1PA RP1 PRE VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XR1PB RDY RDYB RP1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XR2NA RDYB ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR2NB RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR2PA RP2 ZB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XR2PB RDYB RDY RP2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* kick latch, set by the first edge once ready
+* NOR2 with 3/0.15 PMOS: KICK and its drawn wiring rise within about 0.5 ns at ss_cold (1.9 ns
+* with 1.26 um PMOS)
 XK1NA KICK PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK1NB KICK KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK1PA KP1 PRE VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XK1PB KICK KICKB KP1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XK2NA KICKB Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK1PA KP1 PRE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XK1PB KICK KICKB KP1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* KICKB = not (Z and RDY or KICK); 2/0.15 series pair on Z and RDY, the fast edge
+XK2NA KICKB Z KN1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK2NR KN1 RDY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XK2NB KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK2PA KP2 Z VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XK2PR KP2 RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XK2PB KICKB KICK KP2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * EN2 takes KICK through its own inverter. KICKB falls before KICK rises when Z enters a transfer
