@@ -145,6 +145,11 @@ The offset runs were made with ``--samples 0``. A run with a mismatch sample loa
 Measured sign-off run
 ---------------------
 
+``.ci/run`` on a clean clone of commit 5637aa3 (faster ZCD and kick path, ready latch, 10 more transistors a half),
+on 8 cores, under ``/usr/bin/time``: 77 minutes of wall time and 30,484 s of CPU time (user and system), about 508
+core-minutes. The offset runs took 1,528 to 1,911 s each and the codes runs 1,626 to 1,715 s; the first stage's
+own configuration took 968 s of wall time for its three gain1 runs. The run before it:
+
 ``.ci/run`` on a clean clone of commit 31fd93f, on 8 cores, under ``/usr/bin/time``: 81 minutes of wall time
 and 30,911 s of CPU time (user and system, the layout, the unit tests and both configurations), so about 515
 core-minutes. Every converter bench and gain1 simulated the drawn first stage's extracted netlist. The offset runs

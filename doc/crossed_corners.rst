@@ -145,6 +145,58 @@ the converter made no phase fault. Two things came out that the locked corners d
   low resistor asks for more current through the regulating PMOS at 1.62 V. The loop stays stable (75.6 degrees),
   and the 4% error it leaves in the ramp current is common to both halves.
 
-These converter runs were made on the schematic. The drawn first stage, simulated from its extraction, runs out
-of its fine phase at ss_cold (design failure "Extracted first stage"), and would be expected to do the same at the
-slow crossings until that is mended.
+These converter runs were made on the schematic.
+
+With the extracted first stage
+------------------------------
+
+The first stage was then drawn, and its ZCD, kick path, coarse source and preset were changed (design failure
+note "Transfer phase too short on the extracted first stage"). On the tree of commit 5637aa3, with every converter
+bench and gain1 simulating the extracted first stage, we ran again, outside CI and without mismatch,
+``signoff sim sweeps/crossed.toml BENCH --corner C --samples 0``: cm3 at input common mode 0.8 V and gain1 at the
+slow crossings and at ff_lowv_hot, and zcd_offset (the ZCD's own deck, schematic) at all eight. The bias,
+comparator and flash circuits did not change since the runs above, so those were not repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cm3 (V, 0.84 to 0.96), phase faults
+     - gain1: gain_min, gain_max, gain_error_pct, phase faults
+     - ZCD offset after auto-zero (mV), delay
+   * - ss_highv_cold
+     - 0.912 to 0.923, 0
+     - not run
+     - -4.1 (0.82 ns)
+   * - ss_cold_rclow
+     - 0.903 to 0.941, 7
+     - no gain figure, 6 phase faults
+     - -0.2 (1.05 ns)
+   * - ff_lowv_hot
+     - not run
+     - 1.9713, 1.9823, 1.44%, 0
+     - -7.3 (0.84 ns)
+   * - ff_hot_rchigh
+     - not run
+     - not run
+     - -10.9 (0.73 ns)
+   * - sf_cold, sf_hot
+     - not run
+     - not run
+     - -3.1 (0.79 ns), -6.6 (0.84 ns)
+   * - fs_cold, fs_hot
+     - not run
+     - not run
+     - -4.4 (0.83 ns), -8.6 (0.92 ns)
+
+What failed there, and where it is listed:
+
+- At ss_cold_rclow the first stage loses fine phases (7 in cm3, 6 in gain1), as it does at the locked ss_cold:
+  the largest transfers do not finish within the phase. It stands on the pending list under the phase-fault rows
+  of ss_cold, with the same cause.
+- At ff_lowv_hot the first stage's gain is 1.9713 at its lowest, under the row's 1.98 (gain_error 1.44% against
+  the first stage's 1%). At the locked corners the row stands on the pending list for ss_cold and ff_hot, where
+  gain1 gives no figure; this crossing adds a case at low supply and high temperature, listed here.
+- The ZCD's offset after auto-zero is negative at every hot or fast crossing, -10.9 mV at ff_hot_rchigh. That is
+  the threshold shift that makes the ZCD stick after the kick at ff_hot (the same design failure note).
+- ss_highv_cold converts cleanly.

@@ -7,8 +7,8 @@ cycles after each sample. Its main figure is the input-referred offset after a 4
 fine current.
 
 Status: the first stage is drawn (DRC clean, LVS match) and every converter run simulates its extracted netlist.
-The drawn stage converts at tt, but its wiring triples the ZCD loop delay, so it loses transfers at ss_cold and
-ff_hot. The real-number model, the logic's own bench and its OpenROAD flow are not built. Several binding rows are
+The drawn stage converts at tt and meets the offset rows at every corner and sample, but it still loses
+transfers at ss_cold (the largest ones run out of the phase) and at ff_hot (the ZCD sticks after the kick). The real-number model, the logic's own bench and its OpenROAD flow are not built. Several binding rows are
 still missed (see Performance).
 
 Pins
@@ -72,7 +72,7 @@ file.
 Performance
 -----------
 
-All figures are from one ``signoff run`` of both configurations of commit 31fd93f, made by ``.ci/run`` on a clean
+All figures are from one ``signoff run`` of both configurations of commit 5637aa3, made by ``.ci/run`` on a clean
 clone (8 cores). The first stage is simulated from its extracted layout (capacitance only), every other block
 from its schematic. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C,
 passives low). Offset rows carry three mismatch samples at each corner.
@@ -86,11 +86,11 @@ passives low). Offset rows carry three mismatch samples at each corner.
      - status
    * - offset after trim
      - within +-12 mV
-     - -9.75 to +7.75 mV
+     - -3.25 to +3.75 mV
      - met
    * - offset before trim
      - reported
-     - -25.25 to +11.75 mV
+     - -6.75 to +7.75 mV
      -
    * - code error at 16 DC inputs, tt
      - 1 LSB
@@ -98,19 +98,19 @@ passives low). Offset rows carry three mismatch samples at each corner.
      - met
    * - code error at 16 DC inputs, every corner
      - 1 LSB
-     - 0 LSB at tt, 1 LSB at ff_hot, 4 LSB at ss_cold
-     - missed at ss_cold
+     - 0 LSB at tt, 2 LSB at ss_cold and ff_hot
+     - missed at ss_cold and ff_hot
    * - third-stage residue common mode
      - 0.84 to 0.96 V
-     - 0.898 to 0.939 V
+     - 0.845 to 0.945 V
      - met
    * - first-stage residue gain
      - 1.98 to 2.02
-     - 1.968 to 2.008 at tt; no figure at ss_cold and ff_hot, where the drawn stage loses transfers
-     - missed
+     - 1.982 to 2.005 at tt; no figure at ss_cold and ff_hot, where the drawn stage loses transfers
+     - met at tt, missed at ss_cold and ff_hot
    * - power at 10 MS/s, tt
      - 1.5 mW
-     - 1.158 mW (1.110 mW from VDD, the rest from the references)
+     - 1.364 mW (1.317 mW from VDD, the rest from the references)
      - met
    * - bias start-up, smallest reference current
      - 5 uA
@@ -121,11 +121,8 @@ passives low). Offset rows carry three mismatch samples at each corner.
      - 59.6 deg
      - met
 
-The drawn first stage's wiring (X and Y 46 to 50 fF, the ZCD's inner nodes 11 to 23 fF, the cascode-gate and kick
-nodes 30 to 54 fF) stretches the loop delay from 1.2 ns on the schematic to 3.2 ns at tt and 3.7 ns at ss_cold.
-The coarse overshoot then reaches 60 to 70 mV against a kick of about 80 mV, so a full-scale transfer can miss its
-second ZCD edge, which gives the phase faults and the 4 LSB at ss_cold. On the schematic, before the block was
-drawn, the same circuits made no phase fault in cm3 (input common mode 0.8 V) at any corner and converted every code at ss_cold. The gain
-is short of 1.98 on the schematic too, because the fine ramp slows as stage 2's input capacitance rises with the
-output. The trim is differential (the N half takes the complementary code) with about 1.3 mV a step at tt. Power
+The drawn first stage converts at tt. At ss_cold, with resistors and capacitors high, its largest transfers do
+not finish within the 48 ns phase, and at ff_hot its ZCD sticks after the kick in transfers with a small output,
+because after a large overdrive the ZCD's threshold sits 10 to 15 mV below X = Y; that gives the phase faults and
+the 2 LSB at those corners. The trim is differential (the N half takes the complementary code); its step was about 1.3 mV at tt before the ZCD was changed, and the trim searches of this run chose codes 3 to 15 (1111 in the codes run at ff_hot). Power
 excludes the correction logic, which draws nothing in d_cosim. Its share is to be added from the routed logic.

@@ -307,15 +307,14 @@ its tracks and SP and SN. Y and KN share 3.8 fF in each half, in parallel with C
 the guard ring and stubs of each single-finger device, which only a drawing with shared diffusion and tap rows
 would remove.
 
-At tt the stage works with these loads. ``benches/mdac_tran.sp`` on the extracted netlist (ngspice) gives two ZCD
-edges in each half in every one of the 7 transfers and no phase fault. The residue error is +6 to +27 mV (-15 to
-+15 mV on the schematic), the output common mode 0.930 to 0.942 V (0.926 to 0.933 V), the coarse overshoot 38 to
-68 mV (28 to 36 mV) and the kick 78 to 81 mV (85 mV). About +18 mV of the error has the same sign in every
-transfer, an offset between the halves that the schematic does not show. It has not yet been checked against the
-trim range. The loop delay, from X crossing Y to the ramp current switching off, is 3.2 ns against 1.2 ns on the
-schematic, and the larger overshoot follows from it.
+``benches/mdac_tran.sp`` on the extracted netlist of commit 5637aa3 (hand runs in ngspice with its ideal 10 uA
+bias currents and typical resistors and capacitors): at tt two ZCD edges in each half in every one of the 7
+transfers, a residue error of -16 to -7 mV, an output common mode of 0.904 to 0.918 V, coarse overshoots of 49 to
+64 mV, kicks of 81 to 84 mV, a loop delay of 2.5 ns (3.2 ns at commit 31fd93f, 1.2 ns on the schematic) and the
+last second edge at 34.4 ns of the 48 ns phase. With ss models at 1.62 V and -40 C: no phase fault, the last
+second edge at 42.5 ns. With ff models at 1.98 V and 125 C: two transfers in which one half's ZCD sticks after
+the kick (design failure note "Transfer phase too short on the extracted first stage").
 
-In the converter, ``signoff sim signoff/vinca.toml cm3 --corner tt --at vin_cm=0.8`` with the extracted first
-stage gives a third-stage residue common mode of 0.936 to 0.939 V and no phase fault (0.921 to 0.922 V and none
-on the schematic). At ss_cold the same bench gives 0.918 to 0.938 V but 33 phase faults (0.930 to 0.933 V on
-the schematic). The converter benches therefore still simulate the first stage's schematic.
+Every converter bench and gain1 simulate the extracted netlist (capacitance only). At ss_cold, with resistors and
+capacitors high and the bias block's currents, the largest transfers still run out of the phase, and at ff_hot the
+ZCD sticks in transfers with a small output; those rows stand on the pending list.

@@ -116,8 +116,9 @@ and the run that shows it. Figures name their command, on the schematic unless t
      - The droop came from the subthreshold X and Y resets of the next stage (fixed with R1). The N half takes
        the complementary code, which doubles the step, and a half-weight leg centres code 1000. The range is
        still smaller than the random offset (see R4). In the sign-off run of commit 31fd93f (extracted first
-       stage) the trimmed offset is -9.75 to +7.75 mV over the nine runs, within the +-12 mV row, but not within
-       the +-6 mV stretch row.
+       stage) the trimmed offset was -9.75 to +7.75 mV over the nine runs, within the +-12 mV row, but not within
+       the +-6 mV stretch row. In the sign-off run of commit 5637aa3 (faster ZCD, R8) it is -3.25 to +3.75 mV,
+       within both, with -6.75 to +7.75 mV before trim.
      - ``benches/s1_offset.sp`` (trim step at each corner) and ``offset`` at every corner and sample.
    * - R3
      - Gain 1.951 at tt: the fine ramp slows from 29 to 25 mV/ns over the output range.
@@ -125,7 +126,9 @@ and the run that shows it. Figures name their command, on the schematic unless t
      - Not the fine source's DC output resistance, which is 2 to 3.3 Mohm (``benches/fine_dc.sp``). The load's
        capacitance rises by 18% with the output as the PMOS of stage 2's input TGs turns on
        (``benches/load_cv.sp``). A longer cascode and a smaller PMOS were tried and left most of the
-       compression. Open, on the pending list with the attempts.
+       compression. With the faster ZCD and shorter preset of R8, ``signoff sim signoff/vinca.toml gain1
+       --corner tt`` on the tree of commit 5637aa3 (extracted first stage) gives 1.9823 to 2.0052 and 0.88%,
+       within the rows; at ss_cold and ff_hot gain1 withholds its figures because transfers fault (R8).
      - ``gain1`` at every corner (gain_min, gain_max and gain_error_pct).
    * - R4
      - All nine pre-trim offsets were positive while stage 1 alone is symmetric.
@@ -158,6 +161,18 @@ and the run that shows it. Figures name their command, on the schematic unless t
      - Stage 3 at the full ramp current, and native resets in the fourth-stage load.
      - ``signoff sim signoff/vinca.toml cm3 --corner ss_cold --at vin_cm=0.8`` on commit 0e956b8: 0.930 to
        0.933 V, no phase fault; codes at ss_cold: 0 LSB, no phase fault.
+   * - R8
+     - On the extracted first stage the largest transfers did not finish within the 48 ns phase at ss_cold
+       (71 phase faults and 4 LSB in the codes run of commit 31fd93f), minimum gates took 3.9 ns from the
+       first edge to a settled kick, a stale Z at the end of the preset counted as the first edge at ff_hot,
+       and the N half's kick was 10 mV larger than the P half's in the redrawn cell.
+     - serious
+     - Faster ZCD (24 and 30 uA), kick latch and kick switches, coarse source 145/1, half the preset
+       resistor, a ready latch before the kick latch, and the kick nodes' straps placed first (design failure
+       note "Transfer phase too short on the extracted first stage"). Open: the fine phase at ss_cold and the
+       ZCD sticking after the kick at ff_hot.
+     - ``benches/mdac_tran.sp`` on the extracted netlist at ss, tt and ff; ``signoff sim`` of gain1, cm3,
+       codes and power at the corners; the ``phase_faults`` rows at every corner.
    * - B1
      - cm3 read a zero input first and never read its +0.7 V input.
      - bench

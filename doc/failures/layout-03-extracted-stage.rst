@@ -49,3 +49,7 @@ third-stage common mode rose to 0.951 to 0.957 V, next to its 0.96 V limit, so i
 
 The converter benches simulate the extracted first stage all the same, so the rows it misses at ss_cold stand on
 the pending list with this cause.
+
+The ZCD, the kick path and the coarse source were then sized for the drawn loads, and a ready latch and a
+shorter preset added (design failure note "Transfer phase too short on the extracted first stage"), which took
+the loop delay at tt from 3.2 to 2.5 ns. The slow and fast corners are still open there.

@@ -24,22 +24,22 @@ The first stage (mdac_cmff, both halves and their CMFF) is drawn in Magic, passe
 bench and gain1 simulate its extracted netlist (capacitance only). The other blocks are simulated from their
 schematics. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.98 V, 125 C, resistors and capacitors low). The figures below come from one run of `signoff run` on both
-configurations of commit 31fd93f, made by `.ci/run` on a clean clone (81 minutes on 8 cores). `signoff run` writes the whole
+configurations of commit 5637aa3, made by `.ci/run` on a clean clone (77 minutes on 8 cores). `signoff run` writes the whole
 table to `build/signoff/NAME/spec/table.md`.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| offset_trimmed | within +-12 mV | -9.75 mV (nine runs: -9.75 to +7.75 mV) | tt sample 2 | met |
-| offset_trimmed_stretch | within +-6 mV | -9.75 mV | tt sample 2 | missed (stretch) |
-| offset_pretrim (beside it) | none | -25.25 to +11.75 mV | nine runs | reported |
+| offset_trimmed | within +-12 mV | +3.75 mV (nine runs: -3.25 to +3.75 mV) | ff_hot sample 3 | met |
+| offset_trimmed_stretch | within +-6 mV | +3.75 mV | ff_hot sample 3 | met (stretch) |
+| offset_pretrim (beside it) | none | -6.75 to +7.75 mV | nine runs | reported |
 | codes_tt | 1 LSB | 0 LSB | tt | met |
-| codes | 1 LSB | 4 LSB (0 at tt, 1 at ff_hot) | ss_cold | missed |
-| residue_cm_high | 0.96 V at most | 0.939 V | tt | met |
-| residue_cm_low | 0.84 V at least | 0.898 V | ff_hot, input common mode 0.8 V | met |
-| s1_gain_min | 1.98 at least | 1.968 at tt, no figure at ss_cold and ff_hot | tt | missed |
-| s1_gain_max | 2.02 at most | 2.008 at tt, no figure at ss_cold and ff_hot | tt | missed |
-| gain_error (first stage's own configuration) | 1% at most | 1.66% at tt, no figure at ss_cold and ff_hot | tt | missed |
-| power | 1.5 mW at most | 1.158 mW (1.110 mW from VDD) | tt | met |
+| codes | 1 LSB | 2 LSB (2 at ff_hot, 0 at tt) | ss_cold | missed |
+| residue_cm_high | 0.96 V at most | 0.945 V | ss_cold, input common mode 1.0 V | met |
+| residue_cm_low | 0.84 V at least | 0.845 V | ff_hot, input common mode 1.0 V | met |
+| s1_gain_min | 1.98 at least | 1.982 at tt, no figure at ss_cold and ff_hot | tt | missed |
+| s1_gain_max | 2.02 at most | 2.005 at tt, no figure at ss_cold and ff_hot | tt | missed |
+| gain_error (first stage's own configuration) | 1% at most | 0.88% at tt, no figure at ss_cold and ff_hot | tt | missed |
+| power | 1.5 mW at most | 1.364 mW (1.317 mW from VDD) | tt | met |
 | startup | 5 uA at least | 7.30 uA | ss_cold | met |
 | stability | 45 deg at least | 59.6 deg | ff_hot | met |
 | sndr, sndr_20msps, model_agreement | | not built | | open |
@@ -49,24 +49,23 @@ Project rows from the design review, same run:
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| phase_faults_codes | 0 | 71 transfers (9 at ff_hot, 0 at tt) | ss_cold | missed |
-| phase_faults_offset | 0 | 126 transfers (27 at tt sample 3) | ss_cold | missed |
-| phase_faults_cm3 | 0 | 33 transfers (1 and 2 at ff_hot, 0 at tt) | ss_cold | missed |
-| phase_faults_gain1 | 0 | 24 transfers (21 at ff_hot) | ss_cold | missed |
-| kick_excess_codes | 0 mV at least | 1.3 mV | tt | met |
-| kick_excess_offset | 0 mV at least | -3.8 mV | ff_hot sample 2 | missed |
+| phase_faults_codes | 0 | 21 transfers (8 at ff_hot, 0 at tt) | ss_cold | missed |
+| phase_faults_offset | 0 | 3 transfers (0 in the other eight runs) | ss_cold sample 3 | missed |
+| phase_faults_cm3 | 0 | 13 transfers (3 at ff_hot, 0 at tt) | ss_cold | missed |
+| phase_faults_gain1 | 0 | 21 transfers (18 at ss_cold, 0 at tt) | ff_hot | missed |
+| kick_excess_codes | 0 mV at least | 4.2 mV | tt | met |
+| kick_excess_offset | 0 mV at least | 2.3 mV | ff_hot sample 3 | met |
 | comparator_cm_shift | 10 mV at most | 18.9 mV (11.7 mV at tt) | ff_hot | missed |
 | flash_threshold_error | 40 mV at most | 23.7 mV | ff_hot | met |
-| zcd_residual_offset (stretch) | none | -8.0 to -5.5 mV | tt, three samples | reported |
+| zcd_residual_offset (stretch) | none | -9.1 to -6.4 mV | tt, three samples | reported |
 
-The drawn first stage converts at tt but not at the slow and fast corners. Its wiring (X and Y 46 to 50 fF, the
-ZCD's inner nodes 11 to 23 fF, the cascode-gate and kick nodes 30 to 54 fF) stretches the loop delay from 1.2 ns
-on the schematic to 3.2 ns at tt and 3.7 ns at ss_cold, so the coarse overshoot grows to 60 to 70 mV against a
-kick of about 80 mV, and a full-scale transfer can miss its second ZCD edge. On the schematic, before the block
-was drawn, the same circuits made no phase fault in cm3 (input common mode 0.8 V) at any corner and converted every code at ss_cold (runs
-named in the design and failure notes). The gain rows miss on the schematic too: the fine ramp slows as stage 2's
-input capacitance rises with the output. Every missed row stands on `signoff/pending` with its reason, and the
-design failure notes give the runs behind each cause. The crossed corners of the specification's ranges are
+The drawn first stage converts at tt; at the slow and fast corners it still loses transfers. At ss_cold, with
+resistors and capacitors high, the largest transfers do not finish within the 48 ns phase, and at ff_hot the
+ZCD sticks after the kick in transfers with a small output, because after a large overdrive its threshold sits
+10 to 15 mV below X = Y. A faster ZCD, kick path and coarse source, a ready latch and a shorter preset took the
+codes at ss_cold from 4 to 2 LSB and the offset runs' phase faults from 126 to 3 (design failure note "Transfer
+phase too short on the extracted first stage"). Every missed row stands on `signoff/pending` with its reason, and
+the design failure notes give the runs behind each cause. The crossed corners of the specification's ranges are
 recorded in `doc/crossed_corners.rst`.
 
 ## Set-up and use
