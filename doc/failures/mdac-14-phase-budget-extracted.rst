@@ -116,6 +116,12 @@ The sign-off run of commit 5637aa3 (``.ci/run`` on a clean clone) gave the offse
 +3.75 mV over the nine runs (-9.75 to +7.75 mV at 31fd93f), 3 phase faults in the offset runs (126), codes of
 0 LSB at tt and 2 LSB at ss_cold and ff_hot with 21 and 8 phase faults, and the kick margin met in every run.
 
+Two more attempts on the ZCD's threshold at ff, made after that run on copies of its extracted netlist in
+``benches/mdac_tran.sp`` and not kept: the second stage's auto-zero switch taking G2A to S2 instead of VCM, so S2
+rests near VCM during the auto-zero instead of at its balance level, gave 1 stuck transfer at ff instead of 2 but
+a coarse overshoot of 75 mV against an 81 mV kick and a loop delay of 2.8 ns (2.2 ns before); with the threshold
+inverter's PMOS also three times as wide, 1 stuck transfer, 77 mV and 3.1 ns. At ss and tt neither made a fault.
+
 What is left open: at ss_cold the fine phase of the largest transfers still does not finish, and at ff_hot the
 ZCD sticks after the kick in transfers with a small output. A ramp current that follows the capacitors (the ramps
 are about 25% slow at ss_cold with resistors and capacitors high, and as much fast at ff_hot) and a ZCD whose
