@@ -38,7 +38,8 @@ XKLPB KL KICK KLP VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 
 * 0.84/1.68: drives the 3 um NMOS of the VCM switch
 XKBN KLB KL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKBP KLB KL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* 2/0.15 to VSS, 3/6 lvt to VCM: KN and its drawn wiring reach VCM within about 0.5 ns at ss_cold
+* 2/0.15 to VSS, 3/6 lvt to VCM: on the drawn wiring KN reaches 90% of VCM about 0.4 ns after KL falls
+* at ss and -40 C (1.3 ns with 1/2)
 XSKL KN KL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSKHN KN KLB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSKHP KN KL VCM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -32,8 +32,8 @@ XR2PA RP2 ZB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 XR2PB RDYB RDY RP2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * kick latch, set by the first edge once ready
-* NOR2 with 3/0.15 PMOS: KICK and its drawn wiring rise within about 0.5 ns at ss_cold (1.9 ns
-* with 1.26 um PMOS)
+* NOR2 with 3/0.15 PMOS: on the drawn wiring KICK rises about 0.8 ns after Z at ss and -40 C
+* (1.9 ns with 1.26 um PMOS)
 XK1NA KICK PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK1NB KICK KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK1PA KP1 PRE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
