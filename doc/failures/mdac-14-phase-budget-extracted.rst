@@ -123,9 +123,10 @@ a coarse overshoot of 75 mV against an 81 mV kick and a loop delay of 2.8 ns (2.
 inverter's PMOS also three times as wide, 1 stuck transfer, 77 mV and 3.1 ns. At ss and tt neither made a fault.
 
 A last look at ss_cold, in the copy of signoff's gain1 deck at ss_cold (1.62 V, -40 C, resistors and
-capacitors high) with the shorter preset: the fine ramp of the full-scale transfers whose output ends near
-1.27 V took 12.1 to 14.7 ns from the fine cascode turning on to X crossing Y, against 9.0 to 10.1 ns in the
-transfers whose output ends near 0.55 V, for a similar distance (the kick less the coarse overshoot). The fine
+capacitors high) with the shorter preset: in the half whose output ends about 0.35 V above VCM, the fine ramp
+of a full-scale transfer took 12.1 to 14.7 ns from the fine cascode turning on to X crossing Y, against 6.9 to
+10.1 ns in the half whose output ends about 0.35 V below VCM, for a similar distance (the kick less the coarse
+overshoot). The fine
 base current 1.25 and 1.5 times larger (XM1F widened on the copy) brought that crossing only 0.8 and 1.5 ns
 earlier and still left the N half without its second edge. So near the top of the output range at 1.62 V, with
 about 0.35 V left across the fine source's mirror and cascode, the fine current falls well below its value: the
