@@ -226,7 +226,7 @@ two rows below the cascodes they drive. The rows, from the bottom:
      - ZCD, from its input pair out to Z
      - array
    * - 5
-     - phase control: the gates on Z and ZB, the enables and the cascode-gate drivers
+     - phase control: the gates on Z and ZB, the ready latch, the enables and the cascode-gate drivers
      - array
    * - 6
      - phase control: the kick and done latches, the cascode-gate pull-ups, and the CMFF's kick switches

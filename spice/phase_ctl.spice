@@ -2,9 +2,9 @@
 .subckt phase_ctl VDD VSS VCAS PHT Z ZB PRE KICK KICKB EN1 EN2 CG1 CG2
 
 * preset delay
-* minimum inverter into a 34 kohm, 50 fF RC. With 66 kohm the preset lasted 8.7 ns at ss_cold
-* (resistors and capacitors high, extracted wiring), time the ramps needed; now 6 ns there and
-* 2.9 ns at ff_hot, where the output has still settled to 30 mV when it ends.
+* minimum inverter into an RC of about 34 kohm and 50 fF. With 66 kohm the preset lasted 8.7 ns at
+* ss_cold (resistors and capacitors high, extracted wiring), time that the ramps need. Now it lasts
+* about 6 ns there and 2.9 ns at ff_hot, where the output is within 30 mV of VSS when it ends.
 XIAN DA PHT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIAP DA PHT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRD DA DR VSS sky130_fd_pr__res_high_po_0p35 l=32
