@@ -1,4 +1,4 @@
-* zcd residual offset after auto-zero, and delay on a coarse ramp
+* zcd residual offset, thresholds after a coarse overshoot, fall overdrive, delays and auto-zero loop
 .param vdd=1.8
 .include ../spice/zcd.spice
 
@@ -10,49 +10,194 @@ RCM vcm_src vcm 50
 IZCD vdd izcd 10u
 XMD izcd izcd 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* auto-zero at the start of each 100 ns cycle
-VAZ az_src 0 pulse({vdd} 0 40n 0.1n 0.1n 59.8n 100n)
+* auto-zero in the first 48 ns of each 100 ns cycle, transfer from 50 ns
+VAZ az_src 0 pulse({vdd} 0 48n 0.1n 0.1n 51.8n 100n)
 RAZ az_src az 50
 
-* inputs: both at VCM while auto-zeroing, then Y at 0.85 V and X ramping.
-* Cycle 1 ramps X up through Y at 1 mV/ns, cycle 2 down at 1 mV/ns, cycle 3 up at 26 mV/ns from 0.25 V below.
-VX x_src 0 pwl(0 0.9 41n 0.9 41.5n 0.83 50n 0.83 90n 0.87 100n 0.9 141n 0.9 141.5n 0.87 150n 0.87 190n 0.83 200n 0.9 241n 0.9 241.5n 0.6 250n 0.6 269.23n 1.1 300n 1.1)
+* X and Y sit at VCM during auto-zero and Y at 0.85 V in the transfer. From the third cycle on, the
+* transfer presets X to 200 mV below Y and ramps it at 26 mV/ns to a 65 mV overshoot, after which
+* Y steps up as the kick does.
+VX x_src 0 pwl(0 0.9
+* slow ramps through Y at 1 mV/ns, up and down
++ 50n 0.9 50.5n 0.83 54n 0.83 94n 0.87 98.5n 0.87 99n 0.9
++ 150n 0.9 150.5n 0.87 154n 0.87 194n 0.83 198.5n 0.83 199n 0.9
+* falling threshold: X held after the overshoot
++ 250n 0.9 250.5n 0.65 253n 0.65 263.19n 0.915 298.5n 0.915 299n 0.9
+* rising threshold: X ramps at 1 mV/ns after the kick
++ 350n 0.9 350.5n 0.65 353n 0.65 363.19n 0.915 367n 0.915 397n 0.945 398.5n 0.945 399n 0.9
+* fall overdrive search: X held after the overshoot
++ 450n 0.9 450.5n 0.65 453n 0.65 463.19n 0.915 498.5n 0.915 499n 0.9
++ 550n 0.9 550.5n 0.65 553n 0.65 563.19n 0.915 598.5n 0.915 599n 0.9
++ 650n 0.9 650.5n 0.65 653n 0.65 663.19n 0.915 698.5n 0.915 699n 0.9
++ 750n 0.9 750.5n 0.65 753n 0.65 763.19n 0.915 798.5n 0.915 799n 0.9
++ 850n 0.9 850.5n 0.65 853n 0.65 863.19n 0.915 898.5n 0.915 899n 0.9
++ 950n 0.9 950.5n 0.65 953n 0.65 963.19n 0.915 998.5n 0.915 999n 0.9
++ 1050n 0.9 1050.5n 0.65 1053n 0.65 1063.19n 0.915 1098.5n 0.915 1099n 0.9
++ 1150n 0.9 1150.5n 0.65 1153n 0.65 1163.19n 0.915 1198.5n 0.915 1199n 0.9
++ 1250n 0.9 1250.5n 0.65 1253n 0.65 1263.19n 0.915 1298.5n 0.915 1299n 0.9
++ 1350n 0.9 1350.5n 0.65 1353n 0.65 1363.19n 0.915 1398.5n 0.915 1399n 0.9
++ 1450n 0.9 1450.5n 0.65 1453n 0.65 1463.19n 0.915 1498.5n 0.915 1499n 0.9
++ 1550n 0.9 1550.5n 0.65 1553n 0.65 1563.19n 0.915 1598.5n 0.915 1599n 0.9)
 RX x_src x 50
-VY y_src 0 pwl(0 0.9 41n 0.9 41.5n 0.85 100n 0.85 100.5n 0.9 141n 0.9 141.5n 0.85 200n 0.85 200.5n 0.9 241n 0.9 241.5n 0.85)
+VY y_src 0 pwl(0 0.9
++ 50n 0.9 50.5n 0.85 98.5n 0.85 99n 0.9
++ 150n 0.9 150.5n 0.85 198.5n 0.85 199n 0.9
+* partial kick to X - Y = +10 mV, then Y rises at 1 mV/ns to X - Y = -20 mV
++ 250n 0.9 250.5n 0.85 264.5n 0.85 265n 0.905 295n 0.935 298.5n 0.935 299n 0.9
+* kick to X - Y = -20 mV
++ 350n 0.9 350.5n 0.85 364.5n 0.85 365n 0.935 398.5n 0.935 399n 0.9
+* kicks to X - Y = -1, -2, -3, -4, -5, -6, -7, -8, -10, -12, -15 and -20 mV
++ 450n 0.9 450.5n 0.85 464.5n 0.85 465n 0.916 498.5n 0.916 499n 0.9
++ 550n 0.9 550.5n 0.85 564.5n 0.85 565n 0.917 598.5n 0.917 599n 0.9
++ 650n 0.9 650.5n 0.85 664.5n 0.85 665n 0.918 698.5n 0.918 699n 0.9
++ 750n 0.9 750.5n 0.85 764.5n 0.85 765n 0.919 798.5n 0.919 799n 0.9
++ 850n 0.9 850.5n 0.85 864.5n 0.85 865n 0.92 898.5n 0.92 899n 0.9
++ 950n 0.9 950.5n 0.85 964.5n 0.85 965n 0.921 998.5n 0.921 999n 0.9
++ 1050n 0.9 1050.5n 0.85 1064.5n 0.85 1065n 0.922 1098.5n 0.922 1099n 0.9
++ 1150n 0.9 1150.5n 0.85 1164.5n 0.85 1165n 0.923 1198.5n 0.923 1199n 0.9
++ 1250n 0.9 1250.5n 0.85 1264.5n 0.85 1265n 0.925 1298.5n 0.925 1299n 0.9
++ 1350n 0.9 1350.5n 0.85 1364.5n 0.85 1365n 0.927 1398.5n 0.927 1399n 0.9
++ 1450n 0.9 1450.5n 0.85 1464.5n 0.85 1465n 0.93 1498.5n 0.93 1499n 0.9
++ 1550n 0.9 1550.5n 0.85 1564.5n 0.85 1565n 0.935 1598.5n 0.935 1599n 0.9)
 RY y_src y 50
 * X and Y carry the capacitor networks of the stage
 CX x 0 320f
 CY y 0 320f
 
-XZ vdd 0 x y vcm izcd az z zb zcd
-* cascode gate drivers on ZB, edge-counting latches on Z
-CZB zb 0 6f
-CZ z 0 8f
+* device under test on its own supply branch
+VDDZ vdd vddz 0
+XZ vddz 0 x y vcm izcd az z zb zcd
+* drawn wiring: ZB to the cascode gate drivers, Z to the edge-counting latches
+CZB zb 0 55f
+CZ z 0 30f
+
+* Loop gain of the second stage's auto-zero: a copy held in auto-zero whose own switch from S2 to
+* G2B is opened in the control block and replaced by this copy of it (sized as XSBN) behind a
+* Tian probe.
+RXA vcm xa 50
+CXA xa 0 320f
+RYA vcm ya 50
+CYA ya 0 320f
+XA vdd 0 xa ya vcm izcd vdd za zba zcd
+CZBA zba 0 55f
+CZA za 0 30f
+VPRB probe xa.s2 dc 0 ac 1
+IPRB 0 probe dc 0 ac 0
+XSBC probe vdd xa.g2b 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1
-save vdd x y z zb
-tran 0.05n 300n 0 0.1n
+save vdd x y z zb i(vddz) xz.g2a xz.g2b probe i(vprb)
+
+* auto-zero loop gain, one run for each injection
+alter m.xa.xsbn.msky130_fd_pr__nfet_01v8_lvt m=1e-9
+ac dec 50 1meg 100g
+let vinj = v(probe)
+let iinj = i(vprb)
+alter vprb acmag=0
+alter iprb acmag=1
+ac dec 50 1meg 100g
+let vshunt = v(probe)
+let ishunt = i(vprb)
+let loop = -1/(1 - 1/(2*(ac1.iinj*vshunt - ac1.vinj*ishunt) + ac1.vinj + ishunt))
+let loopmag = mag(loop)
+let loopdeg = 180/pi*cph(loop)
+let zcd_az_gain_db = db(loopmag[0])
+meas ac funity when loopmag=1 fall=1
+meas ac degunity find loopdeg at=funity
+let zcd_az_ugf_mhz = funity/1e6
+let zcd_az_pm_deg = 180 + degunity
+print zcd_az_gain_db zcd_az_ugf_mhz zcd_az_pm_deg
+
+tran 0.02n 1600n 0 0.05n
 let half = v(vdd)[0]/2
-let tup = -1
-let tdn = -1
-let tz = -1
-let tx = -1
-meas tran tup when v(zb)=half fall=1 from=50n to=95n
-meas tran tdn when v(zb)=half rise=1 from=150n to=195n
-meas tran tz when v(zb)=half fall=1 from=250n to=290n
-meas tran tx when v(x)=v(y) rise=1 from=250n to=290n
-if (tup > 0) and (tdn > 0)
-  meas tran vup find v(x) at=tup
-  meas tran yup find v(y) at=tup
-  meas tran vdn find v(x) at=tdn
-  meas tran ydn find v(y) at=tdn
-  let zcd_offset_mv = 1000*((vup - yup) + (vdn - ydn))/2
-  print zcd_offset_mv
+let xy = v(x) - v(y)
+
+* residual offset, slow ramps
+meas tran tup when v(z)=half rise=1 from=52n to=98n
+meas tran tdn when v(z)=half fall=1 from=152n to=198n
+meas tran oup find xy at=tup
+meas tran odn find xy at=tdn
+let zcd_offset_mv = 1000*(oup + odn)/2
+print zcd_offset_mv
+
+* thresholds after the coarse overshoot
+meas tran tfall when v(z)=half fall=1 from=264.5n to=298n
+meas tran trise when v(z)=half rise=1 from=367n to=398n
+meas tran ofall find xy at=tfall
+meas tran orise find xy at=trise
+let zcd_fall_mv = 1000*ofall
+let zcd_rise_mv = 1000*orise
+let zcd_gap_mv = zcd_rise_mv - zcd_fall_mv
+print zcd_rise_mv zcd_fall_mv zcd_gap_mv
+
+* delay on the coarse ramp
+meas tran tcross when v(x)=v(y) rise=1 from=355n to=364n
+meas tran tzb when v(zb)=half fall=1 from=355n to=364.5n
+let zcd_delay_ns = 1e9*(tzb - tcross)
+print zcd_delay_ns
+
+* fall overdrive: Z must fall within 5 ns of the kick crossing
+let step = vector(12)
+let fell = 0*step
+let k = 0
+foreach mv 1 2 3 4 5 6 7 8 10 12 15 20
+  let t0 = 464n + k*100n
+  let t1 = t0 + 2n
+  meas tran tkick when v(x)=v(y) fall=1 from=$&t0 to=$&t1
+  let t5 = tkick + 5n
+  meas tran zlow min v(z) from=$&tkick to=$&t5
+  if zlow < half
+    let fell[k] = 1
+  end
+  let step[k] = $mv
+  let k = k + 1
 end
-if (tz > 0) and (tx > 0)
-  let zcd_delay_ns = 1e9*(tz - tx)
-  print zcd_delay_ns
+meas tran tfell when v(z)=half fall=1 from=$&tkick to=1598n
+let zcd_fall_delay_ns = 1e9*(tfell - tkick)
+print zcd_fall_delay_ns
+* smallest step from which every larger one falls in time
+let j = length(step) - 1
+let zcd_fall_od_mv = -1
+while j >= 0
+  if fell[j] = 0
+    break
+  end
+  let zcd_fall_od_mv = step[j]
+  let j = j - 1
 end
+if zcd_fall_od_mv > 0
+  print zcd_fall_od_mv
+end
+
+* auto-zero settling: G2A - G2B against the operating point, which is the settled auto-zero state.
+* The error at the end of each later auto-zero is kept, and the time from the start of the phase
+* after which it stays under 10 uV.
+let stored = v(xz.g2a) - v(xz.g2b)
+let azerr = abs(stored - stored[0])
+let worst = 0
+let slowest = 0
+let k = 1
+while k < 16
+  let tstart = k*100n
+  let tend = tstart + 47.9n
+  meas tran azend find azerr at=$&tend
+  meas tran tsettle when azerr=10u cross=last from=$&tstart to=$&tend
+  if azend > worst
+    let worst = azend
+  end
+  if tsettle - tstart > slowest
+    let slowest = tsettle - tstart
+  end
+  let k = k + 1
+end
+let zcd_az_error_uv = 1e6*worst
+let zcd_az_settle_ns = 1e9*slowest
+print zcd_az_error_uv zcd_az_settle_ns
+
+* supply current of the ZCD, averaged over fifteen cycles
+meas tran iavg avg i(vddz) from=100n to=1600n
+let zcd_idd_ua = 1e6*iavg
+print zcd_idd_ua
 .endc
 .end
