@@ -29,16 +29,11 @@ XM1T3 T3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58
 XM1T2 T2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM1T1 T1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM1T0 T0 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* half leg, 0.5 uA while TRIM3 is low
-* The N half takes the complementary code, so codes 1000 and 0111 would differ by a whole leg. With
-* the half leg on in the half whose TRIM3 is low, they sit at +0.5 and -0.5 uA, centred on zero.
-XM1TH TH VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * 2/0.15: under 10 mV drop at 8 uA
 XST3 A2 TB3 T3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XST2 A2 TB2 T2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XST1 A2 TB1 T1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XST0 A2 TB0 T0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTH A2 TRIM3 TH VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * minimum static inverters
 XIT3N TB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIT3P TB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -134,15 +134,7 @@ XSPR_N VOUTN PREN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * N half blocks
 XZCD_N VDD VSS XN YN VCM IZCD PHSE ZN ZBN zcd
 XCMFF_N VDD VSS VINP VINN VCM PHSE PHSD PHSDB PHTE PHTB KICKN YN cmff
-* complementary trim code, so a step moves both halves and the common mode stays put
-XTI3N TRIM3B TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTI3P TRIM3B TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTI2N TRIM2B TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTI2P TRIM2B TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTI1N TRIM1B TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTI1P TRIM1B TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTI0N TRIM0B TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTI0P TRIM0B TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRC_N VDD VSS IRAMP IZCD CG1N CG2N TRIM3B TRIM2B TRIM1B TRIM0B VCASN VOUTN csrc
+* the N half's fine source stays at the mid code, so the trim moves I2 of the P half alone
+XSRC_N VDD VSS IRAMP IZCD CG1N CG2N VDD VSS VSS VSS VCASN VOUTN csrc
 XCTL_N VDD VSS VCASN PHTE ZN ZBN PREN KICKN KICKBN EN1N EN2N CG1N CG2N phase_ctl
 .ends mdac_cmff
