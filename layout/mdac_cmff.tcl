@@ -296,7 +296,7 @@ proc item_height {item} {
 # and a clock has no clock or signal beside it, only a supply. Beside a clock track the ZCD's bias
 # line picked up 40 fF from PHSE, and complementary phases side by side coupled 85 to 100 fF.
 set track_pitch 160
-set sensitive {XP XN YP YN IZCD IRAMP O1A O1B G2A G2B S2 D2B}
+set sensitive {XP XN YP YN IZCD IRAMP O1A O1B G2A G2B S2 D2A T}
 set clock_nets {PHS PHT PHSE PHSEB PHSD PHSDB PHTE PHTB}
 set supplies {VSS VDD VCM}
 
@@ -613,22 +613,32 @@ proc row_width {items} {
 
 set zcd {
     {XM1A/XM1B pair nfet_01v8_lvt 9 0.3 {O1A INP TAIL1 VSS} {O1B INN TAIL1 VSS}}
-    {XM3A/XM3B pair nfet_01v8_lvt 6 0.3 {S2 G2A TAIL2 VSS} {D2B G2B TAIL2 VSS}}
     {XMT1 nfet_01v8 12 1 TAIL1 VBN VSS VSS}
-    {XMT2 nfet_01v8 15 1 TAIL2 VBN VSS VSS}
-    {XSAN nfet_01v8_lvt 1 0.15 G2A AZ VCM VSS}
-    {XSBN nfet_01v8_lvt 1 0.15 G2B AZ VCM VSS}
-    break
     {XM2A pfet_01v8_lvt 1.2 0.5 O1A O1A VDD VDD}
     {XM2B pfet_01v8_lvt 1.2 0.5 O1B O1B VDD VDD}
-    {XM4B pfet_01v8_lvt 3 0.5 D2B D2B VDD VDD}
-    {XM4A pfet_01v8_lvt 3 0.5 S2 D2B VDD VDD}
-    {XM5N nfet_01v8 1 0.15 ZB S2 VSS VSS}
-    {XM5P pfet_01v8 1 0.15 ZB S2 VDD VDD}
-    {XM6N nfet_01v8 0.65 0.15 Z ZB VSS VSS}
-    {XM6P pfet_01v8 1.3 0.15 Z ZB VDD VDD}
     {XCCA cap 4.35 4.35 O1A G2A}
     {XCCB cap 4.35 4.35 O1B G2B}
+    {XSAN nfet_01v8_lvt 1 0.15 G2A AZ REF VSS}
+    {XSBN nfet_01v8_lvt 1 0.15 G2B AZ S2 VSS}
+    break
+    {XM3A/XM3B pair nfet_01v8_lvt 4 0.18 {D2A G2A TAIL2 VSS} {S2 G2B TAIL2 VSS}}
+    {XMT2 nfet_01v8 15 1 TAIL2 VBN VSS VSS}
+    {XM4A pfet_01v8_lvt 1.5 0.35 D2A D2A VDD VDD}
+    {XM4B pfet_01v8_lvt 1.5 0.35 S2 D2A VDD VDD}
+    break
+    {XM5H pfet_01v8 1 0.15 HP AZ VDD VDD}
+    {XM5P pfet_01v8_lvt 1 0.42 T S2 HP VDD}
+    {XM5N nfet_01v8 0.42 0.42 T S2 NF VSS}
+    {XM5F nfet_01v8 1 0.15 NF VDD VSS VSS}
+    {XM8N nfet_01v8 1.5 0.15 ZB T VSS VSS}
+    {XM8P pfet_01v8 1.5 0.15 ZB T VDD VDD}
+    {XM6N nfet_01v8 0.65 0.15 Z ZB VSS VSS}
+    {XM6P pfet_01v8 1.3 0.15 Z ZB VDD VDD}
+    break
+    {XM7H pfet_01v8 1 0.15 RP VSS VDD VDD}
+    {XM7P pfet_01v8_lvt 1 0.42 REF REF RP VDD}
+    {XM7N nfet_01v8 0.42 0.42 REF REF RN VSS}
+    {XM7F nfet_01v8 1 0.15 RN AZ VSS VSS}
 }
 
 set csrc {
@@ -640,7 +650,6 @@ set csrc {
     {XST2 pfet_01v8 2 0.15 A2 TB2 T2 VDD}
     {XST1 pfet_01v8 2 0.15 A2 TB1 T1 VDD}
     {XST0 pfet_01v8 2 0.15 A2 TB0 T0 VDD}
-    {XSTH pfet_01v8 2 0.15 A2 TRIM3 TH VDD}
     {XIT3N nfet_01v8 0.42 0.15 TB3 TRIM3 VSS VSS}
     {XIT3P pfet_01v8 0.42 0.15 TB3 TRIM3 VDD VDD}
     {XIT2N nfet_01v8 0.42 0.15 TB2 TRIM2 VSS VSS}
@@ -657,7 +666,6 @@ set csrc {
     {XM1T2 pfet_01v8_lvt 10 1 T2 VBP VDD VDD}
     {XM1T1 pfet_01v8_lvt 5 1 T1 VBP VDD VDD}
     {XM1T0 pfet_01v8_lvt 2.5 1 T0 VBP VDD VDD}
-    {XM1TH pfet_01v8_lvt 1.25 1 TH VBP VDD VDD}
     {XCB cap 22.2 22.2 VCAS VDD}
 }
 
@@ -815,7 +823,7 @@ set clocks {
     {XCRN cap 9.85 9.85 IZCD VSS}
 }
 
-# DAC selects, valid in transfer only, and the N half's complementary trim code
+# DAC selects, valid in transfer only
 set dac {
     {XDU1NA nfet_01v8 0.84 0.15 DUS1 PHTE VSS VSS}
     {XDU1NB nfet_01v8 0.84 0.15 CUB DUP DUS1 VSS}
@@ -837,15 +845,6 @@ set dac {
     {XDD1PB pfet_01v8 0.84 0.15 CDB DDN VDD VDD}
     {XDD2N nfet_01v8 0.84 0.15 CD CDB VSS VSS}
     {XDD2P pfet_01v8 1.68 0.15 CD CDB VDD VDD}
-    break
-    {XTI3N nfet_01v8 0.42 0.15 TRIM3B TRIM3 VSS VSS}
-    {XTI3P pfet_01v8 0.42 0.15 TRIM3B TRIM3 VDD VDD}
-    {XTI2N nfet_01v8 0.42 0.15 TRIM2B TRIM2 VSS VSS}
-    {XTI2P pfet_01v8 0.42 0.15 TRIM2B TRIM2 VDD VDD}
-    {XTI1N nfet_01v8 0.42 0.15 TRIM1B TRIM1 VSS VSS}
-    {XTI1P pfet_01v8 0.42 0.15 TRIM1B TRIM1 VDD VDD}
-    {XTI0N nfet_01v8 0.42 0.15 TRIM0B TRIM0 VSS VSS}
-    {XTI0P pfet_01v8 0.42 0.15 TRIM0B TRIM0 VDD VDD}
 }
 
 # Devices of a block renamed into its parent: ports take the given nets, inner nets become
@@ -890,14 +889,16 @@ proc flatten {block items ports nets} {
 # ramp sources with the bias mirrors. X and Y run from the array's top plates to the ZCD in the
 # same rows, the clocks leave the buffers sideways into the switch rows, and Z, ZB, CG1, CG2 and
 # KICK stay within the rows of their half. In each half's row the devices on those nets stand
-# nearest the array.
+# nearest the array. The ZCD's trip replica stands at the far end of its row, past the buffers, so
+# S2, T and ZB stay short.
 set half_rows {
     {sw:XSPR sw:XSWTN sw:XSWTP sw:XSWRN sw:XSAIN sw:XSAIP sw:XSBIN sw:XSBIP sw:XSUN sw:XSUP
         sw:XSMN sw:XSMP sw:XSDN sw:XSDP sw:XSBTN sw:XSBTP}
     {cmff:XSPIN cmff:XSPIP cmff:XSNIN cmff:XSNIP cmff:XSPTN cmff:XSPTP cmff:XSNTN cmff:XSNTP}
     {sw:XSXN cmff:XSYN cmff:XCK cmff:XCB}
     {zcd:XM1A/XM1B zcd:XMT1 zcd:XM2A zcd:XM2B zcd:XCCA zcd:XCCB zcd:XSAN zcd:XSBN zcd:XM3A/XM3B zcd:XMT2
-        zcd:XM4A zcd:XM4B zcd:XM5N zcd:XM5P zcd:XM6N zcd:XM6P}
+        zcd:XM4A zcd:XM4B zcd:XM5P zcd:XM5N zcd:XM5H zcd:XM5F zcd:XM8N zcd:XM8P zcd:XM6N zcd:XM6P
+        zcd:XM7P zcd:XM7N zcd:XM7H zcd:XM7F}
     {ctl:XG2ND ctl:XG2NK ctl:XG1NK ctl:XG1NP ctl:XE2NA ctl:XE2NC ctl:XE2PA ctl:XE2PC ctl:XE1NA ctl:XE1NC
         ctl:XE1PA ctl:XE1PC ctl:XSDNB ctl:XSDPB ctl:XG2NZ ctl:XG1NZ ctl:XG2PZ ctl:XG1PZ ctl:XSDPA ctl:XSDNA
         ctl:XE2PB ctl:XE2NB ctl:XE1PB ctl:XE1NB ctl:XK2PB ctl:XK2NB ctl:XK2PA ctl:XK2NA ctl:XK2NR ctl:XK2PR
@@ -906,11 +907,11 @@ set half_rows {
         ctl:XD2PB ctl:XD2PA ctl:XD2NB ctl:XD2NA ctl:XD1PB ctl:XD1PA ctl:XD1NB ctl:XD1NA
         ctl:XKIP ctl:XKIN ctl:XK1PB ctl:XK1PA ctl:XK1NB ctl:XK1NA ctl:XG2PD ctl:XG2PK ctl:XG1PK ctl:XG1PP}
     {csrc:XIT0P csrc:XIT0N csrc:XIT1P csrc:XIT1N csrc:XIT2P csrc:XIT2N csrc:XIT3P csrc:XIT3N
-        csrc:XSTH csrc:XST0 csrc:XST1 csrc:XST2 csrc:XST3 csrc:XMBN csrc:XMB csrc:XM2F csrc:XM2C}
+        csrc:XST0 csrc:XST1 csrc:XST2 csrc:XST3 csrc:XMBN csrc:XMB csrc:XM2F csrc:XM2C}
     {ctl:XIAN ctl:XIAP ctl:XIBN ctl:XIBP ctl:XICN ctl:XICP ctl:XIDN ctl:XIDP
         ctl:XA1NA ctl:XA1NB ctl:XA1PA ctl:XA1PB ctl:XA2NA ctl:XA2NB ctl:XA2PA ctl:XA2PB}
     {ctl:XCD ctl:XRD}
-    {csrc:XM1F csrc:XM1T3 csrc:XM1T2 csrc:XM1T1 csrc:XM1T0 csrc:XM1TH csrc:XCB}
+    {csrc:XM1F csrc:XM1T3 csrc:XM1T2 csrc:XM1T1 csrc:XM1T0 csrc:XCB}
     {csrc:XM1C}
 }
 
@@ -951,7 +952,7 @@ set center_rows {
     {array2:*}
     {array3:*}
     {array4:*}
-    {XTI3N XTI3P XTI2N XTI2P XTI1N XTI1P XTI0N XTI0P}
+    {}
     {XMRN XCRN XMRP XCRP}
     {}
     {}
@@ -992,8 +993,9 @@ proc build {} {
     global center_rows center_devices top_ports
     set rows_p [half p {VDD VSS VINP VINP VINN VCM VREFP VREFN PHSE PHSD PHSDB PHTE PHTB CU CUB CM CMB CD CDB
         IZCD IRAMP TRIM3 TRIM2 TRIM1 TRIM0 XP YP SPP SNP BAP BBP WP VOUTP}]
+    # the N half's fine source is held at the mid code, so the trim moves the P half alone
     set rows_n [half n {VDD VSS VINN VINP VINN VCM VREFN VREFP PHSE PHSD PHSDB PHTE PHTB CU CUB CM CMB CD CDB
-        IZCD IRAMP TRIM3B TRIM2B TRIM1B TRIM0B XN YN SPN SNN BAN BBN WN VOUTN}]
+        IZCD IRAMP VDD VSS VSS VSS XN YN SPN SNN BAN BBN WN VOUTN}]
     set rows_c {}
     foreach names $center_rows {
         set row {}
