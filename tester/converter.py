@@ -29,6 +29,8 @@ PHASE_RISE = {"ph1": 2e-9, "ph2": 52e-9}
 HIGH_TIME = 48e-9
 PROBES = ["x", "y", "z", "en2", "kick"]
 KICK_MARGIN = 1.25
+# largest |falling threshold| of the ZCD after a coarse overshoot, held by the zcd_offset bench's own row
+FALL_THRESHOLD_BOUND = 5e-3
 SUPPLY_NODE = "supply_source"
 
 
@@ -133,22 +135,28 @@ class Checks:
     phase_faults: int = 0
     overshoots: list = field(default_factory=list)
     kicks: list = field(default_factory=list)
+    overdrives: list = field(default_factory=list)
+    turns: list = field(default_factory=list)
 
-    def add(self, faults, overshoots, kicks, transfers):
+    def add(self, faults, overshoots, kicks, overdrives, turns, transfers):
         self.transfers += transfers
         self.phase_faults += faults
         self.overshoots += overshoots
         self.kicks += kicks
+        self.overdrives += overdrives
+        self.turns += turns
 
     def figures(self):
         if not self.transfers:
             raise BenchError("no transfer was checked")
         if not self.overshoots:
             raise BenchError("no transfer had a sound kick, so there is no overshoot to give")
-        overshoot, kick = max(self.overshoots), min(self.kicks)
-        # K must exceed the coarse overshoot at X by 25%, so its excess over 1.25 times the overshoot is >= 0
+        overshoot, kick, overdrive = max(self.overshoots), min(self.kicks), min(self.overdrives)
+        # K must exceed the coarse overshoot at X by 25%, and the overdrive after the kick must pass the
+        # ZCD's falling threshold, so the smaller of the two excesses is >= 0
+        excess = min(kick - KICK_MARGIN * overshoot, overdrive - FALL_THRESHOLD_BOUND)
         return {"phase_faults": self.phase_faults, "os_coarse_mv": overshoot * 1e3, "kick_mv": kick * 1e3,
-                "kick_excess_mv": (kick - KICK_MARGIN * overshoot) * 1e3}
+                "kick_od_mv": overdrive * 1e3, "kick_excess_mv": excess * 1e3, "kick_turn_ns": max(self.turns) * 1e9}
 
 
 class Converter:
@@ -293,10 +301,10 @@ def pipeline_checks(time, vector, vdd, first):
     """Transfer checks of both halves of every stage, over the transfers that start at first or later.
 
     vector(name) gives the waveform of a probe such as xadc.xs1.xmdac.zp on the same time points.
-    Returns (faults, overshoots, kicks, transfers).
+    Returns (faults, overshoots, kicks, overdrives, turns, transfers).
     """
     end_time = time[-1]
-    faults, overshoots, kicks, transfers = 0, [], [], 0
+    faults, overshoots, kicks, overdrives, turns, transfers = 0, [], [], [], [], 0
     for stage, phase in STAGES.items():
         starts = [PHASE_RISE[phase] + k * PERIOD for k in range(int(end_time / PERIOD) + 1)]
         windows = [(start, start + HIGH_TIME) for start in starts
@@ -307,8 +315,10 @@ def pipeline_checks(time, vector, vdd, first):
             faults += result[0]
             overshoots += result[1]
             kicks += result[2]
+            overdrives += result[3]
+            turns += result[4]
             transfers += len(windows)
-    return faults, overshoots, kicks, transfers
+    return faults, overshoots, kicks, overdrives, turns, transfers
 
 
 def print_figures(figures, stream=None):

@@ -44,8 +44,7 @@ def check(path, vdd, first):
         return columns[name]
 
     checks = Checks()
-    faults, overshoots, kicks, transfers = pipeline_checks(time, vector, vdd, first)
-    checks.add(faults, overshoots, kicks, transfers)
+    checks.add(*pipeline_checks(time, vector, vdd, first))
     return checks.figures()
 
 

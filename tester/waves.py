@@ -81,17 +81,20 @@ def transfer_checks(time, half, windows, vdd, settle=1e-9, margin=1e-9):
     EN2 is still high margin seconds before its end, or KICK does not rise exactly once. For the others we
     give the overshoot X - Y at the last point before KICK leaves 5% of the supply, and the step of Y from
     then to settle seconds after KICK reaches 90%. Y moves with KICK through the kick capacitor, so a
-    point inside the edge would hide part of the kick.
-    Returns (faults, overshoots, kicks) with one overshoot and one kick per sound transfer.
+    point inside the edge would hide part of the kick. The overdrive is the smallest Y - X from then until
+    Z falls, since X can still be rising while the ZCD turns round, and the turn is the time from KICK's
+    rising edge to that fall, which the fine ramp waits for.
+    Returns (faults, overshoots, kicks, overdrives, turns) with one of each per sound transfer.
     """
     missing = {"x", "y", "z", "en2", "kick"} - set(half)
     if missing:
         raise WaveformError(f"no waveform for {', '.join(sorted(missing))}")
     quiet, high = 0.05 * vdd, 0.9 * vdd
-    z_rising, _ = edges(time, half["z"], 0.3 * vdd, 0.7 * vdd)
+    z_rising, z_falling = edges(time, half["z"], 0.3 * vdd, 0.7 * vdd)
     kick_rising, _ = edges(time, half["kick"], 0.3 * vdd, 0.7 * vdd)
     kick_values = np.asarray(half["kick"], dtype=float)
-    faults, overshoots, kicks = 0, [], []
+    gap = np.asarray(half["y"], dtype=float) - np.asarray(half["x"], dtype=float)
+    faults, overshoots, kicks, overdrives, turns = 0, [], [], [], []
     for start, end in windows:
         z_count = sum(start <= t < end for t in z_rising)
         kick_times = [t for t in kick_rising if start <= t < end]
@@ -107,6 +110,15 @@ def transfer_checks(time, half, windows, vdd, settle=1e-9, margin=1e-9):
             continue
         before = float(time[below[-1]])
         after = _crossing(time, kick_values, above[0] - 1, high) + settle
+        first_rise = min(t for t in z_rising if start <= t < end)
+        falls = [t for t in z_falling if first_rise < t < end]
+        if not falls:
+            faults += 1
+            continue
         overshoots.append(value_at(time, half["x"], before) - value_at(time, half["y"], before))
         kicks.append(value_at(time, half["y"], after) - value_at(time, half["y"], before))
-    return faults, overshoots, kicks
+        turned = max(after, falls[0])
+        inside = gap[(time > after) & (time < turned)]
+        overdrives.append(min([value_at(time, gap, after), value_at(time, gap, turned), *inside]))
+        turns.append(falls[0] - kick_times[0])
+    return faults, overshoots, kicks, overdrives, turns

@@ -15,8 +15,12 @@ STANDIN = PROJECT / "tests" / "cases" / "standin_adc.spice"
 # trim and the search ends at code 11, 1.3 mV. The code is held at the corners: at 1.62 V and -40 C the
 # transition lies at +1.02 mV before trim and -4.98 mV after, at 1.98 V and 125 C at +14.82 and +8.82 mV.
 # A trim searched at the corner's own supply and temperature would end at code 8 or 15 there.
-# Its P half overshoots by 40 mV and kicks by 70 mV, its N half by 34.5 mV and 60 mV.
-TRANSFERS = {"phase_faults": 0, "os_coarse_mv": 40.0, "kick_mv": 60.0, "kick_excess_mv": 60.0 - 1.25 * 40.0}
+# Its P half overshoots by 40 mV and kicks by 70 mV, its N half by 34.5 mV and 60 mV. X rises at 4 mV/ns
+# after the kick, so 1 ns after KICK reaches 90% the overdrive is about 25.3 mV in the P half and 20.8 mV in
+# the N half (KICK's step takes one 0.2 ns time point, so 90% comes about 0.18 ns after it). Z falls
+# 0.5 ns after KICK in both halves.
+TRANSFERS = {"phase_faults": 0, "os_coarse_mv": 40.0, "kick_mv": 60.0, "kick_od_mv": 20.8, "kick_turn_ns": 0.5,
+             "kick_excess_mv": 60.0 - 1.25 * 40.0}
 EXPECTED = {(1.8, 27): {"pretrim_mv": 7.3, "trimmed_mv": 1.3, "trim_code": 11},
             (1.62, -40): {"pretrim_mv": 1.02, "trimmed_mv": -4.98, "trim_code": 11},
             (1.98, 125): {"pretrim_mv": 14.82, "trimmed_mv": 8.82, "trim_code": 11}}

@@ -63,8 +63,11 @@ def test_read_word_rejects_a_bit_between_levels_and_no_bits():
         read_word(time, [], 0.5, VDD)
 
 
-def make_half(time, windows, overshoots, kicks, extra_z=(), late_en2=(), no_kick=()):
-    """One half over its windows: Z at +8 and +18 ns, KICK up at +8.5 ns, Y stepping by the kick."""
+def make_half(time, windows, overshoots, kicks, extra_z=(), late_en2=(), no_kick=(), drift=0.0):
+    """One half over its windows: Z at +8 and +18 ns, KICK up at +8.5 ns, Y stepping by the kick.
+
+    After the kick X sits 30 mV below Y, and then rises by drift until Z falls at +9 ns.
+    """
     x = np.full_like(time, 0.6)
     y = np.full_like(time, 0.9)
     z_spans, kick_spans, en2_spans = [], [], []
@@ -79,7 +82,10 @@ def make_half(time, windows, overshoots, kicks, extra_z=(), late_en2=(), no_kick
         x[coarse] = 0.9 + overshoot
         kicked = inside & (time >= start + 8.5e-9)
         y[kicked] = 0.9 + kick
-        x[kicked] = 0.95 + kick
+        x[kicked] = 0.87 + kick
+        turning = inside & (time >= start + 8.5e-9) & (time < start + 9e-9)
+        x[turning] += drift * (time[turning] - start - 8.5e-9) / 0.5e-9
+        x[inside & (time >= start + 9e-9)] += drift
     return {"x": x, "y": y, "z": pulses(time, z_spans), "en2": pulses(time, en2_spans), "kick": pulses(time, kick_spans)}
 
 
@@ -89,18 +95,36 @@ TIME = np.linspace(0, 320e-9, 32001)
 
 def test_transfer_checks_give_overshoot_and_kick_of_each_transfer():
     half = make_half(TIME, WINDOWS, [0.040, 0.020, 0.030], [0.070, 0.060, 0.080])
-    faults, overshoots, kicks = transfer_checks(TIME, half, WINDOWS, VDD)
+    faults, overshoots, kicks, overdrives, turns = transfer_checks(TIME, half, WINDOWS, VDD)
     assert faults == 0
     assert overshoots == pytest.approx([0.040, 0.020, 0.030], abs=1e-6)
     assert kicks == pytest.approx([0.070, 0.060, 0.080], abs=1e-6)
+    assert overdrives == pytest.approx([0.030] * 3, abs=1e-6)
+    # KICK rises at +8.5 ns and Z falls at +9 ns
+    assert turns == pytest.approx([0.5e-9] * 3, abs=2e-11)
+
+
+def test_overdrive_follows_x_rising_until_z_falls():
+    half = make_half(TIME, WINDOWS, [0.04] * 3, [0.07] * 3, drift=0.012)
+    faults, _, _, overdrives, _ = transfer_checks(TIME, half, WINDOWS, VDD)
+    assert faults == 0
+    assert overdrives == pytest.approx([0.018] * 3, abs=2e-4)
+
+
+def test_a_transfer_whose_z_never_falls_is_a_fault():
+    half = make_half(TIME, WINDOWS, [0.04] * 3, [0.07] * 3)
+    for start, _ in WINDOWS:
+        half["z"][(TIME >= start + 9e-9) & (TIME < start + 18e-9)] = VDD
+    faults, overshoots, _, _, _ = transfer_checks(TIME, half, WINDOWS, VDD)
+    assert faults == 3 and overshoots == []
 
 
 def test_transfer_checks_count_each_kind_of_fault():
     for option in ({"extra_z": (1,)}, {"late_en2": (2,)}, {"no_kick": (0,)}):
         half = make_half(TIME, WINDOWS, [0.04] * 3, [0.07] * 3, **option)
-        faults, overshoots, kicks = transfer_checks(TIME, half, WINDOWS, VDD)
+        faults, overshoots, kicks, overdrives, turns = transfer_checks(TIME, half, WINDOWS, VDD)
         assert faults == 1, option
-        assert len(overshoots) == len(kicks) == 2
+        assert len(overshoots) == len(kicks) == len(overdrives) == len(turns) == 2
 
 
 def test_transfer_checks_need_every_probe():
