@@ -8,6 +8,7 @@ all: rtl
 
 -include mk/rtl.mk
 -include mk/layout.mk
+-include mk/monte_carlo.mk
 
 demo: rtl
 	$(SIGNOFF) sim signoff/vinca.toml demo --corner tt
