@@ -99,6 +99,7 @@ alter iprb acmag=1
 ac dec 50 1meg 100g
 let vshunt = v(probe)
 let ishunt = i(vprb)
+* the first AC run is plot ac1
 let loop = -1/(1 - 1/(2*(ac1.iinj*vshunt - ac1.vinj*ishunt) + ac1.vinj + ishunt))
 let loopmag = mag(loop)
 let loopdeg = 180/pi*cph(loop)

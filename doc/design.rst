@@ -38,111 +38,55 @@ The X, Y and C2 bottom-plate (W) resets are therefore native thick-oxide NMOS (n
 for W), about 200 ohm at ss_cold and flat over 0.8 to 1.0 V. They have no PMOS, which leaked 1.2 uA at ff_hot.
 The native devices need their own implant and spacing in the layout.
 
+ZCD offset storage
+------------------
+
+The ZCD is a two-stage preamplifier with a threshold inverter, and both stages store their offsets while the
+stage samples (AZ = PHSE). The first stage's output offset sits on CCA and CCB as before. The second stage is a
+4/0.18 lvt pair with a 1.5/0.35 lvt mirror whose diode is on the A side, so its output S2 falls when X rises.
+During the auto-zero G2B is tied to S2, which closes the second stage in unity feedback, and G2A is tied to REF.
+REF is the output of a copy of the threshold inverter with its input tied to its output, so S2 settles at the
+inverter's own trip point with the second stage's offset on CCB. When AZ opens, both stages sit in their
+high-gain region and the inverter is exactly at its threshold, at every corner and supply. The copy's trip
+follows the supply (about 0.85, 0.96 and 1.08 V at ss_cold, tt and ff_hot), and the second stage's pair keeps
+its tail in saturation down to 0.85 V of input common mode.
+
+The threshold inverter and its copy are both 1/0.42 lvt PMOS over 0.42/0.42 NMOS, with a 1/0.15 header and
+footer each. In the inverter the header is switched off by AZ, so it draws nothing while S2 sits at its trip,
+and in the copy the footer is switched on by AZ, so the copy draws current only during the auto-zero. Their
+series devices match, so the two trips match. The threshold inverter drives only a 1.5/0.15 buffer, which drives
+ZB and its 45 fF of drawn wiring, and the Z inverter after it. The small inverter keeps its kick-back onto S2
+small, which had given about 8 mV of apparent hysteresis when the inverter drove ZB directly, and it removes ZB's
+load from the loop delay (design failure note "Second-stage offset storage alone left the falling edge stuck").
+
+``benches/zcd_offset.sp`` runs the ZCD alone on the schematic with X and Y behind 50 ohm and 320 fF and ZB and Z
+loaded as drawn. It gives the offset left after the auto-zero, the rising and falling thresholds after a 65 mV
+coarse overshoot, the smallest overdrive after a kick step for which Z falls within 5 ns, the delay from X
+crossing Y to ZB falling on a 26 mV/ns ramp, the settling of the auto-zero loop within its phase, and the loop's
+phase margin from a Tian probe on a copy held in auto-zero. Project rows hold each of these at every corner.
+
 Trim and offset
 ---------------
 
-The production trim sets the fine current I2 of both halves of the first stage. The P half takes TRIM[3:0] and the
-N half its complement, through four inverters in mdac_cmff, so a step moves the two overshoots in opposite
-directions and their sum, and with it the residue common mode, stays put. Each half has binary legs of 8, 4, 2 and
-1 uA on its 12 uA base, and a 0.5 uA leg that is on while its own TRIM3 is low. Without that leg the mid code
-would sit a whole leg off centre, because 1000 and its complement 0111 differ by one leg.
+The production trim sets the fine current I2 of the P half of the first stage, as the specification describes.
+The P half's source takes TRIM[3:0] on binary legs of 8, 4, 2 and 1 uA (nominal widths; the legs give about
+0.88 uA a code at tt, because the mirror runs at a lower drain voltage than the reference) on its 12 uA base. The
+N half's source is the same circuit with its trim inputs tied to code 1000, so both halves run at the same
+current at the mid code and a code step moves the P half's overshoot alone. A higher code gives the P half a
+larger overshoot and a higher residue at zero input, so it raises the output code, which the tester's trim
+search relies on. The step moves the residue common mode by half a step, which the next stage's CMFF removes.
 
-.. list-table::
-   :header-rows: 1
+Until the ZCD stored its second stage's offset, the trim acted on both halves, the N half on the complementary
+code, with a 0.5 uA leg to centre code 1000, because the random offset (8.1 mV sd at tt on the stage bench) was
+about twice what one half could trim. With both ZCD stages stored the offset before trim is small enough for
+one half (Monte Carlo page of the first stage).
 
-   * - code
-     - P legs
-     - N legs
-     - P - N
-   * - 0000
-     - 0.5 uA
-     - 15 uA
-     - -14.5 uA
-   * - 0111
-     - 7.5 uA
-     - 8 uA
-     - -0.5 uA
-   * - 1000
-     - 8 uA
-     - 7.5 uA
-     - +0.5 uA
-   * - 1111
-     - 15 uA
-     - 0.5 uA
-     - +14.5 uA
-
-The legs of both halves always add up to 15.5 uA. A higher code gives the P half more current, a larger overshoot
-and a higher residue at zero input, so it raises the output code, which the tester's trim search relies on.
-
-``benches/s1_offset.sp`` runs stage 1, loaded by stage 2 and fed by the bias block, at zero input through codes
-1000, 0000, 1111 and 1000. On the schematic without mismatch (ngspice on the trim circuit that commit 31fd93f
-holds, before the wire estimates were removed) it gives these steps at the input. At ff_hot the step, 1.58 mV,
-is over the 1.5 mV that the trim is meant to keep; scaling the legs by 0.94 would mend it at the cost of range,
-which is already short, so it was left:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - step a code
-     - range
-   * - tt
-     - 1.27 mV
-     - +-9.5 mV
-   * - ss, 1.8 V, 27 C
-     - 1.17 mV
-     - +-8.7 mV
-   * - ss_cold
-     - 0.70 mV
-     - +-5.2 mV
-   * - ff, 1.8 V, 27 C
-     - 1.28 mV
-     - +-9.6 mV
-   * - ff_hot
-     - 1.58 mV
-     - +-11.9 mV
-
-The step is largest hot and smallest cold. At ss_cold the ZCD's delay shortens when the fine ramp is faster, so
-the overshoot grows more slowly than the current, and the output droops after the second edge by more at the
-higher current (11.8 mV at 27 uA against 6.3 mV at 12.5 uA in the P half). Because the code is found at 1.8 V and
-27 C and then held, a part trimmed at ss keeps only 0.70/1.17 of its correction at ss_cold. At ff_hot one step is
-1.58 mV, just over the 1.5 mV aimed at, while at the trim point it is 1.28 mV.
-
-The offset before trim is larger than this range. Over eight mismatch seeds at tt the same bench gave stage-1
-offsets of -13.3 to +11.4 mV (8.4 mV sd), and almost all of it comes from the second stages of the two ZCDs,
-which the ZCD's offset storage does not cancel (design failure note "Random offset from the ZCD's second stage").
-The fine source and its legs add 0.5 mV sd and everything else less. Without mismatch the stage-1 offset at code
-1000 is 0.5 mV at tt.
-
-In the whole converter, ``signoff sim signoff/vinca.toml offset --corner tt --schematic`` gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - sample
-     - pre-trim
-     - code
-     - trimmed
-   * - 1
-     - 0.75 mV
-     - 1000
-     - 1.75 mV
-   * - 2
-     - 15.75 mV
-     - 1111
-     - 6.25 mV
-   * - 3
-     - 0.25 mV
-     - 1000
-     - 0.25 mV
-
-Sample 2 runs out of range, and at ss_cold it ends at 11.25 mV from 16.75 mV before trim, again at code 1111,
-while sample 1 stays at -0.25 mV with code 1000 (``--corner ss_cold --schematic --samples 2``). No transfer lost a
-phase in these runs.
-
-The mismatch runs of the stage deck use the kit's _mm models with ``.option seed`` 1 to 8, and were made before
-the trim became differential and before the cells lost their wire estimates. To find one group's share, the other
-devices were given mult=1e12, which enters only the kit's mismatch term and leaves the device unchanged.
+``benches/s1_offset.sp`` runs stage 1, loaded by stage 2 and fed by the bias block, at zero input. At the
+corner it reads the residue at codes 1000, 0000 and 1111, then moves to 1.8 V and 27 C, runs the production
+sign search (MSB first, a trial code kept while its residue is below zero), and comes back to the corner with
+the code found. Each transient starts from its operating point and reads the residue at the end of the third
+transfer. ``make monte-carlo`` runs it on 30 mismatch draws at tt, ss_cold and ff_hot on the extracted first
+stage, and its page gives the offsets before and after trim, the codes and the step at every corner.
 
 Stage 3 current
 ---------------
@@ -223,7 +167,7 @@ two rows below the cascodes they drive. The rows, from the bottom:
      - X and Y resets, Cb, Ck
      - dummy row of the array
    * - 4
-     - ZCD, from its input pair out to Z
+     - ZCD, from its input pair through the threshold inverter and the buffers out to Z, then the trip copy
      - array
    * - 5
      - phase control: the gates on Z and ZB, the ready latch, the enables and the cascode-gate drivers
@@ -233,7 +177,7 @@ two rows below the cascodes they drive. The rows, from the bottom:
      - dummy row of the array
    * - 7
      - cascodes, trim switches and trim inverters of the ramp sources
-     - trim inverters of the N half's code
+     -
    * - 8
      - phase control: transfer delay and arm latch
      - bias mirrors
@@ -263,15 +207,19 @@ both Cs of a half share one centroid. The N block mirrors the P block about the 
 have both plates on VSS, and LVS drops them as shorted dummies. Cb and Ck of each CMFF have their own sizes and sit
 in row 3 of their half. The ZCD input pairs and its second-stage pairs are drawn as ABBA fingers.
 
-The cell measures 371.4 x 272.5 um (101,000 um\ :sup:`2`); it was 311.1 x 271.7 um before the ZCD, the kick
-path and the coarse source were widened and the ready latch was added (design failure note "Transfer phase too
-short on the extracted first stage"). ``signoff run signoff/mdac_cmff.toml --only
-lock,drawn,faults`` passes DRC (the PDK's KLayout deck and Magic's rules, zero errors), LVS and extraction. The
+The cell measures 374.9 x 266.1 um (99,150 um\ :sup:`2`). It was 371.4 x 272.5 um before the ZCD stored its
+second stage's offset and the trim moved to one half, and 311.1 x 271.7 um before the ZCD, the kick path and the
+coarse source were widened and the ready latch was added (design failure note "Transfer phase too short on the
+extracted first stage"). In the ZCD row the threshold inverter stands right after the second stage's mirror and
+the buffers after it, so S2, T and ZB stay short; the trip copy stands last, since REF matters only during the
+auto-zero. ``signoff run signoff/mdac_cmff.toml --only drc,lvs,pex`` on commit 08a4656 passes DRC (the PDK's
+KLayout deck and Magic's rules, zero errors), LVS (374 devices and 20 ports) and extraction (4,907 fF of
+wiring). The
 planted fault ``tests/faults/layout_c1_unit_swapped.patch`` turns one C1a unit of the P half into a C1b unit, and
 LVS catches it.
 
-The extracted wiring (``signoff extract signoff/mdac_cmff.toml mdac_cmff``, capacitance to all other nets) is
-still well above the schematic's old estimates of 5 fF on X and Y, 2 fF on the ZCD's nodes and 10 fF on a clock:
+The extracted wiring of that run (capacitance to all other nets) is well above the schematic's old estimates of 5
+fF on X and Y, 2 fF on the ZCD's nodes and 10 fF on a clock:
 
 .. list-table::
    :header-rows: 1
@@ -281,27 +229,30 @@ still well above the schematic's old estimates of 5 fF on X and Y, 2 fF on the Z
      - N half
    * - X
      - 46 fF
-     - 51 fF
+     - 50 fF
    * - Y
      - 48 fF
-     - 49 fF
-   * - ZCD inner nodes (O1A, O1B, G2A, G2B, S2, D2B)
+     - 48 fF
+   * - ZCD inner nodes (O1A, O1B, G2A, G2B, D2A)
      - 12 to 20 fF
-     - 12 to 16 fF
+     - 10 to 16 fF
+   * - S2, T
+     - 18 and 6 fF
+     - 15 and 6 fF
+   * - REF, the trip copy's output
+     - 20 fF
+     - 27 fF
    * - ZCD tails (TAIL1, TAIL2)
-     - 29 and 23 fF
-     - 29 and 24 fF
+     - 27 and 26 fF
+     - 27 and 24 fF
    * - Z, ZB
-     - 20 and 48 fF
-     - 18 and 42 fF
-   * - CG1, CG2
-     - 32 and 34 fF
-     - 32 and 33 fF
+     - 21 and 45 fF
+     - 20 and 45 fF
    * - KICK, KN
-     - 57 and 27 fF
-     - 60 and 27 fF
+     - 55 and 28 fF
+     - 58 and 27 fF
 
-and for the shared clocks PHSE 102 fF, PHSD 85 fF, PHSDB 109 fF, PHTE 132 fF and PHTB 158 fF. About 18 to 20 fF
+The extraction of commit 5637aa3 gave CG1 and CG2 32 to 34 fF in each half, and the shared clocks PHSE 102 fF, PHSD 85 fF, PHSDB 109 fF, PHTE 132 fF and PHTB 158 fF. About 18 to 20 fF
 of X lies between its tracks and the bottom plates of its own C1a, C1b and C2 units, and about 13 fF of Y between
 its tracks and SP and SN. Y and KN share 3.8 fF in each half, in parallel with Ck. That part is in parallel with the capacitors and loads neither node. Most of the rest is
 the guard ring and stubs of each single-finger device, which only a drawing with shared diffusion and tap rows

@@ -206,3 +206,99 @@ and the run that shows it. Figures name their command, on the schematic unless t
      - Figures name their command and commit. Figures of earlier design runs whose command was not recorded
        are marked as such in the design notes and the failure notes.
      - This page, the design notes and the failure notes.
+
+Review of the offset change
+---------------------------
+
+Storing the ZCD's second-stage offset and returning the trim to one half change the architecture, so the change
+was worked through before its design as the plan was. The proposal was: close the second stage in unity feedback
+from S2 to G2A during the auto-zero with G2B at VCM, resize the threshold inverter for a trip near 0.9 V and gate
+it off during the auto-zero with a PMOS header, move the trim to I2 of the P half with the N half at the mid
+code, and measure the kick margin against the ZCD's falling threshold. The cases were worked by ZCD decks at the
+three corners (ZCD alone with drawn-like wiring, open loop through an auto-zero, a preset, a coarse ramp with a 60
+mV overshoot and kick steps, and closed loop with the kick latched from ZB), stage decks of the trim at the five
+trim and corner conditions, mismatch decks of ten draws, and arithmetic. Those decks ran in a scratch folder
+and are not kept with a commit; their figures are marked as review runs. The table keeps each failing case, the
+fix taken and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The storage alone did not free the falling edge. At ff_hot it moved both thresholds by about +16 mV
+       and left about 8 mV between rising and falling at 1 mV/ns, so the early rising edge that had shortened
+       the coarse phase was gone: the coarse overshoot grew from 72 to 90 mV and Z stuck with an 80 mV kick
+       (review runs).
+     - serious
+     - The threshold inverter drives only a buffer, so it kicks little back onto S2 and ZB's load leaves the
+       loop delay. The kick and the overshoot are one budget of the transfer phase and are sized there; the
+       kick-margin rows measure against the falling threshold and stand on the pending list where they miss.
+     - ``zcd_offset`` (zcd_gap_mv, zcd_fall_od_mv) and the kick_excess and kick_turn rows of ``codes`` and
+       ``offset``.
+   * - O2
+     - X crossing Y to ZB falling took 2.37, 2.47 and 2.79 ns at ss_cold, tt and ff_hot with ZB at 63 fF, so the
+       ZCD alone missed the 2.0 ns loop budget, and the change added 0.28 and 0.76 ns at tt and ff_hot (review
+       runs).
+     - major
+     - A 1/0.42 over 0.42/0.42 threshold inverter into a 1.5/0.15 buffer that drives ZB; the second stage at
+       4/0.18 with a 1.5/0.35 mirror.
+     - ``zcd_offset`` (zcd_delay_ns at most 1.3 ns with ZB at 55 fF).
+   * - O3
+     - The inverter's trip followed the supply (0.744, 0.883 and 1.031 V at ss_cold, tt and ff_hot) while S2
+       rested at VCM: -152 to +111 mV over process and supply, -3.3 to +2.4 mV at X, and a slower fall after
+       the kick at ss_cold (review runs).
+     - minor
+     - During the auto-zero G2A is tied to REF, a copy of the threshold inverter with its input on its output,
+       so S2 rests at the inverter's own trip. Copy and inverter carry matched header and footer devices, one
+       switched by AZ, so neither draws current when it is not needed.
+     - ``zcd_offset`` (zcd_offset_mv within +-2.5 mV under mismatch).
+   * - O4
+     - The kick-margin measure had no time limit. With a 70 mV kick at ss_cold the smallest Y - X after the
+       kick was 3.0 mV, yet Z fell 18 ns after the kick (review run).
+     - major
+     - The ZCD bench finds the smallest overdrive after a 65 mV overshoot for which Z falls within 5 ns, and a
+       row holds it at 5 mV. The converter benches subtract that bound from the overdrive they see and print
+       the time from KICK to Z falling, which a row holds at 5 ns.
+     - ``zcd_offset`` (zcd_fall_overdrive), kick_excess_codes, kick_excess_offset, kick_turn_codes and
+       kick_turn_offset.
+   * - O5
+     - The new auto-zero loop's stability was not shown. At ss_cold the 1/0.15 switch runs subthreshold (2.2 uS
+       at 0.9 V), which by arithmetic leaves 29 to 40 degrees of phase margin (review run and arithmetic).
+     - minor
+     - The loop is a single stage with S2 as its output; its phase margin and its settling within the phase
+       are printed and held by rows.
+     - ``zcd_offset`` (zcd_az_pm_deg at least 45 degrees, zcd_az_settle_ns).
+   * - O6
+     - The header was unsized and sits on the edge that starts the fine ramp: a 6/0.15 header delayed Z's fall
+       after the kick by 0.15 to 0.26 ns (review runs).
+     - minor
+     - The header is now in the small threshold inverter, whose output drives only the buffer.
+     - ``zcd_offset`` (zcd_fall_delay_ns).
+   * - O7
+     - The trim step per uA at the input was 1.18 mV with the stage's wiring, not the 0.64 mV that the
+       proposal's arithmetic took, so legs sized by that arithmetic would give steps of about 2.9 mV. The
+       window that keeps every step within 1.5 mV and still covers three sigma was 0.52 to 0.98 uA of leg
+       current a code (review stage decks with lumped wiring, no mismatch).
+     - major
+     - The legs stay as they were, about 0.88 uA a code at tt, and the step is read on the extracted stage.
+     - ``make monte-carlo`` (step_mv at every corner, on the extracted stage).
+   * - O8
+     - The stage bench's step is the average over fifteen codes; the first step is 1.14 to 1.23 times the
+       average (review stage decks).
+     - major
+     - The Monte Carlo page states the average and this ratio beside it.
+     - ``make monte-carlo``.
+   * - O9
+     - With one half trimmed, the gain's upper sub-range at code 1111 rose by 0.85% against the differential
+       trim (review stage deck at tt, lumped wiring).
+     - serious
+     - ``signoff sim signoff/vinca.toml gain1 --corner tt --schematic`` on commit 06cc5f2's circuits with the
+       one-half trim against the same without it: 1.9646 to 1.9776 against 1.9650 to 1.9761, the same within
+       0.1%. The extracted stage is judged by the gain rows.
+     - ``gain1`` at every corner (s1_gain_min, s1_gain_max, gain_error).

@@ -1,5 +1,5 @@
-Random offset from the ZCD's second stage (open)
-================================================
+Random offset from the ZCD's second stage
+=========================================
 
 Symptom: the pre-trim offsets of the sign-off run of commit 7a32b92 (schematic) reached +15.25 mV at tt and
 +24.25 mV at ss_cold over three mismatch samples, against 0.75 mV at tt without mismatch, and the trim ran out of
@@ -30,8 +30,13 @@ which only enters the kit's mismatch term.
 The 4-bit trim at 1.5 mV a step covers about +-11 mV, which is 1.4 sigma of this offset. The stage-1 offset is
 about 3 times the ZCD offset at X, because the two halves' ZCDs subtract and the feedback factor is about 0.27.
 
-Fix: open. Candidates measured on copies of the ZCD with ``benches/zcd_offset.sp``, 20 seeds each (a blank
-was not run). The tt figures of the first, second and fourth rows are on the present cells, the others were taken
+Fix: the second stage's offset is stored too. During the auto-zero the second stage runs in unity feedback
+with its output on its inverting input, and its other input at the trip of a copy of the threshold inverter, so
+CCA and CCB hold both stages' offsets (design failure note "Second-stage offset storage alone left the falling
+edge stuck"). The Monte Carlo page of the first stage gives the offset that remains.
+
+Candidates measured before that, on copies of the ZCD with ``benches/zcd_offset.sp``, 20 seeds each (a blank
+was not run). The tt figures of the first, second and fourth rows are on the cells of that time, the others were taken
 while the ZCD still carried its 2 to 3 fF wire estimates:
 
 =========================================================  ==============  ==============  ==================
