@@ -108,9 +108,10 @@ proc ring_rects {geometry} {
     return [dict get $geometry locali]
 }
 
-# point transform for orientations 0 and 90 (clockwise)
+# point transform for orientations 0 and 90 (clockwise), and 90h (90, then mirrored left to right)
 proc xform {orient x y} {
-    if {$orient == 90} { return [list $y [expr {-$x}]] }
+    if {$orient eq "90"} { return [list $y [expr {-$x}]] }
+    if {$orient eq "90h"} { return [list [expr {-$y}] [expr {-$x}]] }
     return [list $x $y]
 }
 proc xform_box {orient b} {
@@ -120,10 +121,10 @@ proc xform_box {orient b} {
     return [list [expr {min($a,$e)}] [expr {min($c,$f)}] [expr {max($a,$e)}] [expr {max($c,$f)}]]
 }
 
-# ring tie at the ring's top-left corner: mcon, via1, metal2 pad
-proc ring_tie {ring ox oy} {
+# ring tie at the ring's top-left (or top-right) corner: mcon, via1, metal2 pad
+proc ring_tie {ring ox oy {side left}} {
     lassign $ring x1 y1 x2 y2
-    set cx [expr {$ox + $x1 + 17}]
+    set cx [expr {$side eq "left" ? $ox + $x1 + 17 : $ox + $x2 - 17}]
     set cy [expr {$oy + $y2 - 17}]
     rect m1 [expr {$cx-26}] [expr {$cy-36}] [expr {$cx+26}] [expr {$cy+96}]
     cut viali $cx $cy 17
@@ -140,27 +141,32 @@ proc ring_tie {ring ox oy} {
 # (x, y), and returns {width height pins}, a pin being {net x y layer}: a stub of that layer
 # starts at (x, y) and rises to the channel.
 
-proc place_mos {device w l d g s body x y} {
-    global max_finger
+# A mirror net gets a stub of its own on the far side of the drain, and the ring tie moves to the
+# source side to make room for it. A flipped device is drawn mirrored left to right, its drain on
+# the right.
+proc place_mos {device w l d g s body x y {mirror ""} {flip 0}} {
+    global max_finger mirror_reach
     set fingers [expr {int(ceil($w / $max_finger - 1e-9))}]
     set wf [expr {round(double($w) / $fingers * 200.0) / 200.0}]
     lassign [gen $device [list w $wf l $l nf 1 topc 0 botc 1]] name geometry
     lassign [bbox_of [all_rects $geometry]] bx1 by1 bx2 by2
-    set ring [bbox_of [ring_rects $geometry]]
+    lassign [bbox_of [ring_rects $geometry]] rx1 ry1 rx2 ry2
+    set sign [expr {$flip ? -1 : 1}]
+    set ring [expr {$flip ? [list [expr {-$rx2}] $ry1 [expr {-$rx1}] $ry2] : [list $rx1 $ry1 $rx2 $ry2]}]
     set contacts [lsort -integer -index 1 [dict get $geometry viali]]
     set gate [lindex $contacts 0]
     set sd [lsort -integer -index 0 [lrange $contacts 1 end]]
     set pitch [expr {$bx2 - $bx1 + [iu 1.5]}]
     set pins {}
     for {set f 0} {$f < $fingers} {incr f} {
-        set ox [expr {$x - $bx1 + $f * $pitch}]
+        set ox [expr {($flip ? $x + $bx2 : $x - $bx1) + $f * $pitch}]
         set oy [expr {$y - $by1}]
         box values $ox $oy $ox $oy
-        getcell $name child 0 0 parent $ox $oy
+        getcell $name {*}[expr {$flip ? "h" : ""}] child 0 0 parent $ox $oy
 
         # gate: via1, via2 and via3 stepped down from the gate contact
         lassign $gate a b c e
-        set gx [expr {$ox + ($a + $c) / 2}]
+        set gx [expr {$ox + $sign * ($a + $c) / 2}]
         set gy [expr {$oy + ($b + $e) / 2}]
         rect m1 [expr {$gx-36}] [expr {$gy-26}] [expr {$gx+36}] [expr {$gy+26}]
         via1 $gx $gy
@@ -168,19 +174,31 @@ proc place_mos {device w l d g s body x y} {
         via2 $gx [expr {$gy-60}]
         rect m3 [expr {$gx-42}] [expr {$gy-152}] [expr {$gx+42}] [expr {$gy-27}]
         via3 $gx [expr {$gy-120}]
-        lappend pins [list $g $gx [expr {$gy-120}] m4]
 
         # drain and source: via1 at the top of each contact strip
+        set strip_x {}
         foreach strip $sd net [list $d $s] {
             lassign $strip a b c e
-            set cx [expr {$ox + ($a + $c) / 2}]
+            set cx [expr {$ox + $sign * ($a + $c) / 2}]
             set cy [expr {$oy + $e - 26}]
             rect m1 [expr {$cx-26}] [expr {$cy-36}] [expr {$cx+26}] [expr {$cy+36}]
             via1 $cx $cy
             lappend pins [list $net $cx $cy m2]
+            lappend strip_x $cx
         }
 
-        lassign [ring_tie $ring $ox $oy] cx cy
+        lappend pins [list $g $gx [expr {$gy-120}] m4]
+        lassign $strip_x dx sx
+
+        # Ring tie on the drain side, or on the source side when a mirror stub takes that place. The
+        # mirror stub stands as close to the drain as the via pads allow and reaches lower than the
+        # source's, to make up for the source's contacts, which couple to the drain as well.
+        set side [expr {($mirror eq "") == !$flip ? "left" : "right"}]
+        if {$mirror ne ""} {
+            set mx [expr {$dx + ($sx > $dx ? -84 : 84)}]
+            lappend pins [list $mirror $mx [expr {$cy - 36 - $mirror_reach}] m2]
+        }
+        lassign [ring_tie $ring $ox $oy $side] cx cy
         lappend pins [list $body $cx $cy m2]
     }
     set width [expr {$fingers * $pitch - [iu 1.5]}]
@@ -188,7 +206,7 @@ proc place_mos {device w l d g s body x y} {
 }
 
 # matched pair, fingers in ABBA order for a common centroid
-proc place_pair {device w l first second x y} {
+proc place_pair {device w l first second x y {flip 0}} {
     global max_finger
     set each [expr {2 * int(ceil($w / $max_finger / 2.0 - 1e-9))}]
     set wf [expr {round(double($w) / $each * 200.0) / 200.0}]
@@ -197,31 +215,32 @@ proc place_pair {device w l first second x y} {
     set x0 $x
     for {set f 0} {$f < $fingers} {incr f} {
         set terminals [expr {$f % 4 == 0 || $f % 4 == 3 ? $first : $second}]
-        lassign [place_mos $device $wf $l {*}$terminals $x $y] width height p
+        lassign [place_mos $device $wf $l {*}$terminals $x $y "" $flip] width height p
         lappend pins {*}$p
         set x [expr {$x + $width + [iu 1.5]}]
     }
     return [list [expr {$x - $x0 - [iu 1.5]}] $height $pins]
 }
 
-proc place_cap {w l top bottom x y} {
+proc place_cap {w l top bottom x y {flip 0}} {
     lassign [gen sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] name geometry
     lassign [bbox_of [all_rects $geometry]] bx1 by1 bx2 by2
-    set ox [expr {$x - $bx1}]
+    set sign [expr {$flip ? -1 : 1}]
+    set ox [expr {$flip ? $x + $bx2 : $x - $bx1}]
     set oy [expr {$y - $by1}]
     box values $ox $oy $ox $oy
-    getcell $name child 0 0 parent $ox $oy
+    getcell $name {*}[expr {$flip ? "h" : ""}] child 0 0 parent $ox $oy
     lassign [lindex [dict get $geometry mimcapcontact] 0] a b c e
-    set pins [list [list $top [expr {$ox + ($a + $c) / 2}] [expr {$oy + $e - 42}] m4]]
+    set pins [list [list $top [expr {$ox + $sign * ($a + $c) / 2}] [expr {$oy + $e - 42}] m4]]
     lassign [lindex [dict get $geometry via3] 0] a b c e
-    lappend pins [list $bottom [expr {$ox + ($a + $c) / 2}] [expr {$oy + $e - 42}] m4]
+    lappend pins [list $bottom [expr {$ox + $sign * ($a + $c) / 2}] [expr {$oy + $e - 42}] m4]
     return [list [expr {$bx2 - $bx1}] [expr {$by2 - $by1}] $pins]
 }
 
 # poly resistor, laid on its side
-proc place_res {device l a b body x y} {
+proc place_res {device l a b body x y {flip 0}} {
     lassign [gen $device [list w 0.35 l $l nx 1]] name geometry
-    set orient 90
+    set orient [expr {$flip ? "90h" : "90"}]
     lassign [xform_box $orient [bbox_of [all_rects $geometry]]] bx1 by1 bx2 by2
     set ox [expr {$x - $bx1}]
     set oy [expr {$y - $by1}]
@@ -239,18 +258,35 @@ proc place_res {device l a b body x y} {
         lappend pins [list $net $cx $cy m2]
     }
     set ring [xform_box $orient [bbox_of [ring_rects $geometry]]]
-    lassign [ring_tie $ring $ox $oy] cx cy
+    lassign [ring_tie $ring $ox $oy [expr {$flip ? "right" : "left"}]] cx cy
     lappend pins [list $body $cx $cy m2]
     return [list [expr {$bx2 - $bx1}] [expr {$by2 - $by1}] $pins]
 }
 
+# The N half is drawn as the mirror image of the P half: its items stand in reverse order and are
+# flipped left to right (their names carry a leading ~). The items listed here are flipped in the
+# P half as well, so that the ZCD's two storage switches and capacitors face each other.
+set flipped {XSBN XCCB}
+
+proc mirrored {item} {
+    if {[lindex $item 1] eq "space"} { return $item }
+    lset item 0 ~[lindex $item 0]
+    return $item
+}
+
 proc place_item {item x y} {
+    global flipped
     set kind [lindex $item 1]
+    set name [lindex $item 0]
+    set flip [expr {([string trimleft $name ~] in $flipped) != [string match ~* $name]}]
     switch -glob -- $kind {
-        pair { lassign $item name kind device w l first second; return [place_pair sky130_fd_pr__$device $w $l $first $second $x $y] }
-        *fet* { lassign $item name device w l d g s b; return [place_mos sky130_fd_pr__$device $w $l $d $g $s $b $x $y] }
-        cap { lassign $item name kind w l top bottom; return [place_cap $w $l $top $bottom $x $y] }
-        res* { lassign $item name device l a b body; return [place_res sky130_fd_pr__$device $l $a $b $body $x $y] }
+        pair { lassign $item name kind device w l first second; return [place_pair sky130_fd_pr__$device $w $l $first $second $x $y $flip] }
+        *fet* {
+            lassign $item name device w l d g s b mirror
+            return [place_mos sky130_fd_pr__$device $w $l $d $g $s $b $x $y $mirror $flip]
+        }
+        cap { lassign $item name kind w l top bottom; return [place_cap $w $l $top $bottom $x $y $flip] }
+        res* { lassign $item name device l a b body; return [place_res sky130_fd_pr__$device $l $a $b $body $x $y $flip] }
         space { return [list [lindex $item 2] 0 {}] }
         default { error "unknown item $item" }
     }
@@ -296,12 +332,87 @@ proc item_height {item} {
 # and a clock has no clock or signal beside it, only a supply. Beside a clock track the ZCD's bias
 # line picked up 40 fF from PHSE, and complementary phases side by side coupled 85 to 100 fF.
 set track_pitch 160
-set sensitive {XP XN YP YN IZCD IRAMP O1A O1B G2A G2B S2 D2A T}
+set sensitive {XP XN YP YN IZCD IRAMP O1A O1B G2A G2B S2 D2A T REF}
 set clock_nets {PHS PHT PHSE PHSEB PHSD PHSDB PHTE PHTB}
 set supplies {VSS VDD VCM}
 
-# an inner net of a half's block is named half.block.net
-proc leaf {net} { return [lindex [split $net .] end] }
+# The ZCD's second-stage gates float on their storage capacitors after the auto-zero, so any
+# wiring capacitance that differs between them turns a step on another net into offset. Each
+# pair is drawn on two adjacent tracks of one length between two VSS shield tracks, and the stubs
+# of both nets rise to the upper track, so every stub or strap that meets one of them meets the
+# other the same way.
+set pairs {{G2A G2B}}
+
+# shield overhang at each end of a pair, and how far a mirror stub reaches below the source's
+set shield_reach 120
+set mirror_reach 150
+
+# an inner net of a half's block is named half.block.net; a shield track is named shield:net
+proc leaf {net} {
+    if {[string match shield:* $net]} { return VSS }
+    return [lindex [split $net .] end]
+}
+
+# A net of the N half and its counterpart in the P half. Tracks and straps are placed in an order
+# that does not change under the mirror, so the N half's wiring mirrors the P half's.
+set axis 0
+set mirror_pairs {XN XP YN YP SPN SPP SNN SNP BAN BAP BBN BBP WN WP VOUTN VOUTP}
+
+proc counterpart {net} {
+    global mirror_pairs
+    if {[string match n.* $net]} { return p.[string range $net 2 end] }
+    if {[string match p.* $net]} { return n.[string range $net 2 end] }
+    set i [lsearch -exact $mirror_pairs $net]
+    if {$i < 0} { return $net }
+    return [lindex $mirror_pairs [expr {$i ^ 1}]]
+}
+
+proc on_n_side {net} {
+    global mirror_pairs
+    if {[string match n.* $net]} { return 1 }
+    set i [lsearch -exact $mirror_pairs $net]
+    return [expr {$i >= 0 && $i % 2 == 0}]
+}
+
+# the name in the P half, which sorts a net next to its counterpart
+proc canonical {net} {
+    return [expr {[on_n_side $net] ? [counterpart $net] : $net}]
+}
+
+# A net of one half keeps its strap, and so its tracks, on its own side of the axis, where its
+# counterpart cannot meet it.
+proc own_side {net x1 x2} {
+    global axis
+    if {[counterpart $net] eq $net} { return [list $x1 $x2] }
+    if {[on_n_side $net]} { return [list $x1 [expr {min($x2, int($axis) - 150)}]] }
+    return [list [expr {max($x1, int($axis) + 150)}] $x2]
+}
+
+# outermost spans first, a net of the N half right after its counterpart
+proc mirror_order {a b} {
+    global axis
+    lassign $a na a1 a2
+    lassign $b nb b1 b2
+    set da [expr {max(abs($a1 - $axis), abs($a2 - $axis))}]
+    set db [expr {max(abs($b1 - $axis), abs($b2 - $axis))}]
+    if {$da != $db} { return [expr {$da > $db ? -1 : 1}] }
+    set order [string compare [canonical $na] [canonical $nb]]
+    if {$order} { return $order }
+    return [expr {[on_n_side $na] - [on_n_side $nb]}]
+}
+
+# The trip reference steps when the auto-zero ends, so it keeps three free tracks from the ZCD's
+# second-stage nodes.
+set apart {{REF S2} {REF D2A} {REF T}}
+
+# least track distance between two nets that overlap
+proc track_gap {a b} {
+    global apart
+    set pair [list [leaf $a] [leaf $b]]
+    if {$pair in $apart || [lreverse $pair] in $apart} { return 4 }
+    if {[neighbours_clash $a $b]} { return 2 }
+    return 1
+}
 
 proc neighbours_clash {a b} {
     global sensitive clock_nets supplies
@@ -313,25 +424,67 @@ proc neighbours_clash {a b} {
     return 0
 }
 
-# spans {net x1 x2} to tracks; returns {net -> track} and the track count
+# spans {net x1 x2} to tracks; returns {net -> track}, the track count and {net -> extent} of
+# the nets drawn to a given extent instead of their pins' (matched pairs and their shields)
 proc pack_tracks {spans} {
-    global sensitive
+    global sensitive pairs shield_reach
+    set used {}
+    set assign [dict create]
+    set extent [dict create]
+    set count 0
+
+    # matched pairs first, on the lowest free tracks
+    set spans_of [dict create]
+    foreach span $spans { dict set spans_of [lindex $span 0] [lrange $span 1 2] }
+    set paired {}
+    foreach pair $pairs {
+        dict for {net span} $spans_of {
+            if {[leaf $net] ne [lindex $pair 0]} continue
+            set prefix [string range $net 0 end-[string length [lindex $pair 0]]]
+            set nets [lmap member $pair {string cat $prefix $member}]
+            if {![dict exists $spans_of [lindex $nets 1]]} continue
+            lassign $span x1 x2
+            lassign [dict get $spans_of [lindex $nets 1]] b1 b2
+            set x1 [expr {min($x1, $b1)}]
+            set x2 [expr {max($x2, $b2)}]
+            set s1 [expr {$x1 - $shield_reach}]
+            set s2 [expr {$x2 + $shield_reach}]
+            set block [list shield:[lindex $nets 0] {*}$nets shield:[lindex $nets 1]]
+            for {set t 0} {1} {incr t} {
+                set free 1
+                foreach other $used {
+                    lassign $other ot onet ox1 ox2
+                    if {$ox1 > $s2 + 80 || $s1 > $ox2 + 80} continue
+                    if {$ot >= $t && $ot < $t + [llength $block]} { set free 0; break }
+                }
+                if {$free} break
+            }
+            foreach member $block {
+                set span [expr {[string match shield:* $member] ? [list $s1 $s2] : [list $x1 $x2]}]
+                lappend used [list $t $member {*}$span]
+                dict set assign $member $t
+                dict set extent $member $span
+                incr t
+            }
+            set count [expr {max($count, $t)}]
+            lappend paired {*}$nets
+        }
+    }
+
     set first {}
     set rest {}
     foreach span $spans {
+        if {[lindex $span 0] in $paired} continue
         if {[leaf [lindex $span 0]] in $sensitive} { lappend first $span } else { lappend rest $span }
     }
-    set used {}
-    set assign [dict create]
-    set count 0
-    foreach span [concat [lsort -integer -index 1 $first] [lsort -integer -index 1 $rest]] {
+    foreach span [concat [lsort -command mirror_order $first] [lsort -command mirror_order $rest]] {
         lassign $span net x1 x2
         for {set t 0} {1} {incr t} {
             set free 1
             foreach other $used {
                 lassign $other ot onet ox1 ox2
                 if {$ox1 > $x2 + 80 || $x1 > $ox2 + 80} continue
-                if {$ot == $t || (abs($ot - $t) == 1 && [neighbours_clash $net $onet])} { set free 0; break }
+                if {abs($ot - $t) < [track_gap $net $onet]} { set free 0; break }
             }
             if {$free} break
         }
@@ -339,7 +492,7 @@ proc pack_tracks {spans} {
         dict set assign $net $t
         set count [expr {max($count, $t + 1)}]
     }
-    return [list $assign $count]
+    return [list $assign $count $extent]
 }
 
 # each net's span along a row
@@ -357,8 +510,8 @@ proc row_spans {pins} {
     return [lmap {net span} $spans {list $net {*}$span}]
 }
 
-proc channel {pins y0 strap_x assign} {
-    global track_pitch
+proc channel {pins y0 strap_x assign extent} {
+    global track_pitch pairs
 
     # stubs of different nets on one layer must clear each other
     set sorted [lsort -integer -index 1 $pins]
@@ -375,25 +528,56 @@ proc channel {pins y0 strap_x assign} {
         }
     }
 
+    # stubs of a matched pair all rise to its upper track
+    set rise [dict create]
+    foreach pair $pairs {
+        dict for {net t} $assign {
+            if {[leaf $net] ne [lindex $pair 0]} continue
+            set prefix [string range $net 0 end-[string length [lindex $pair 0]]]
+            set nets [lmap member $pair {string cat $prefix $member}]
+            set top [tcl::mathfunc::max {*}[lmap member $nets {dict get $assign $member}]]
+            foreach member $nets { dict set rise $member [expr {$y0 + 128 + $top * $track_pitch}] }
+        }
+    }
+
+    # a shield track is tied down by every VSS stub under it
+    dict for {net span} $extent {
+        if {![string match shield:* $net]} continue
+        lassign $span s1 s2
+        set ties 0
+        foreach pin $pins {
+            lassign $pin n x py layer
+            if {$n ne "VSS" || $layer ne "m2" || $x < $s1 + 60 || $x > $s2 - 60} continue
+            lappend pins [list $net $x $py $layer]
+            incr ties
+        }
+        if {!$ties} { error "no VSS stub under $net" }
+    }
+
     set tracks {}
     dict for {net t} $assign {
         set y [expr {$y0 + 128 + $t * $track_pitch}]
+        set top [expr {[dict exists $rise $net] ? [dict get $rise $net] : $y}]
         set xs {}
         foreach pin $pins {
             lassign $pin n x py layer
             if {$n ne $net} continue
             lappend xs $x
             if {$layer eq "m2"} {
-                rect m2 [expr {$x-26}] $py [expr {$x+26}] [expr {$y+38}]
+                rect m2 [expr {$x-26}] $py [expr {$x+26}] [expr {$top+38}]
                 via2 $x $y
             } else {
-                rect m4 [expr {$x-42}] $py [expr {$x+42}] [expr {$y+42}]
+                rect m4 [expr {$x-42}] $py [expr {$x+42}] [expr {$top+42}]
                 via3 $x $y
             }
         }
-        if {[dict exists $strap_x $net]} { lappend xs [dict get $strap_x $net] }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 60}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 60}]
+        if {[dict exists $strap_x $net]} { lappend xs {*}[dict get $strap_x $net] }
+        if {[dict exists $extent $net]} {
+            lassign [dict get $extent $net] x1 x2
+        } else {
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 60}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 60}]
+        }
         rect m3 $x1 [expr {$y-48}] $x2 [expr {$y+48}]
         lappend tracks [list $net $y $x1]
     }
@@ -406,7 +590,7 @@ proc item_nets {item} {
         pair { return [concat [lindex $item 5] [lindex $item 6]] }
         space { return {} }
         cap { return [lrange $item 4 5] }
-        *fet* { return [lrange $item 4 7] }
+        *fet* { return [lrange $item 4 8] }
         res* { return [lrange $item 3 5] }
     }
     error "unknown item $item"
@@ -414,9 +598,11 @@ proc item_nets {item} {
 
 # Builds the cell from rows of items, bottom row first, each row followed by its routing channel,
 # and labels the ports. A net of several rows rises on a metal4 strap placed among its own pins,
-# clear of every gate stub and capacitor it crosses. Returns {width height}.
+# or on two mirrored straps if both halves share it, clear of every gate stub and capacitor it
+# crosses. Returns {width height}.
 proc build_cell {cell rows ports} {
-    global track_pitch cuts
+    global track_pitch cuts pairs axis
+    set paired [concat {*}$pairs]
     set gap [iu 1.5]
 
     # pin positions first, from a scratch cell, for each net's extent over all rows
@@ -458,6 +644,7 @@ proc build_cell {cell rows ports} {
     set row_obstacles {}
     set channel_y {}
     set assigns {}
+    set extents {}
     foreach row $rows {
         set x 0
         set top 0
@@ -468,7 +655,11 @@ proc build_cell {cell rows ports} {
             set lift [expr {$top - [item_height $item]}]
             lassign [place_item $item $x [expr {$y + $lift}]] width height p
             lappend pins {*}$p
-            if {[lindex $item 1] eq "cap"} { lappend obstacles [list $x [expr {$x + $width}]] }
+            if {[lindex $item 1] eq "cap"} {
+                set held 0
+                foreach net [item_nets $item] { if {[leaf $net] in $paired} { set held 1 } }
+                lappend obstacles [list $x [expr {$x + $width}] $held]
+            }
             set x [expr {$x + $width + $gap}]
         }
         set right [expr {max($right, $x - $gap)}]
@@ -485,27 +676,35 @@ proc build_cell {cell rows ports} {
                 set xs [dict get $pin_xs $net]
                 set x1 [expr {[tcl::mathfunc::min {*}$xs] - $strap_room - 60}]
                 set x2 [expr {[tcl::mathfunc::max {*}$xs] + $strap_room + 60}]
+                lassign [own_side $net $x1 $x2] x1 x2
             }
             lappend spans [list $net $x1 $x2]
         }
-        lassign [pack_tracks $spans] assign count
+        lassign [pack_tracks $spans] assign count extent
         lappend assigns $assign
+        lappend extents $extent
         set y [expr {$y + 128 + max($count - 1, 0) * $track_pitch + 48 + 120 + 200}]
         lappend row_spans [list $y0 $y]
     }
     set height $y
 
-    # straps, the kick nodes first, then the nets with most pins. The kick node KN drives Y through
-    # Ck, and a strap of KN beside Y's added 3.5 fF to Y in one half only, which made that half's kick
-    # 10 mV larger.
+    # straps, the kick nodes first, then the nets with most pins, each net of the N half right
+    # after its counterpart. The kick node KN drives Y through Ck, and a strap of KN beside Y's added
+    # 3.5 fF to Y in one half only, which made that half's kick 10 mV larger.
     set strap_x [dict create]
     set straps {}
-    set order [lsort -decreasing -command {apply {{a b} {
+    set order [lsort -command {apply {{a b} {
         upvar pin_xs p
-        expr {[llength [dict get $p $a]] - [llength [dict get $p $b]]}
+        set count [expr {[llength [dict get $p $b]] - [llength [dict get $p $a]]}]
+        if {$count} { return $count }
+        set order [string compare [canonical $a] [canonical $b]]
+        if {$order} { return $order }
+        return [expr {[on_n_side $a] - [on_n_side $b]}]
     }}} $strapped]
     set first [lsearch -all -inline -glob $order *.KN]
     set order [concat $first [lsearch -all -inline -not -glob $order *.KN]]
+    # A net shared by both halves gets two straps, mirror images of each other, as near the axis as
+    # they fit, so its tracks grow no longer than its pins need.
     foreach net $order {
         set tys {}
         foreach y0 $channel_y assign $assigns {
@@ -514,45 +713,55 @@ proc build_cell {cell rows ports} {
         set y1 [expr {[tcl::mathfunc::min {*}$tys] - 42}]
         set y2 [expr {[tcl::mathfunc::max {*}$tys] + 42}]
         set xs [lsort -integer [dict get $pin_xs $net]]
-        set lo [expr {[lindex $xs 0] - $strap_room}]
-        set hi [expr {[lindex $xs end] + $strap_room}]
-        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+        set shared [expr {[counterpart $net] eq $net && [lindex $xs 0] < $axis && [lindex $xs end] > $axis}]
+        lassign [own_side $net [expr {[lindex $xs 0] - $strap_room}] [expr {[lindex $xs end] + $strap_room}]] lo hi
+        # the N half searches in mirror image
+        set flip [on_n_side $net]
+        set middle [lindex $xs [expr {$flip ? ([llength $xs] - 1) / 2 : [llength $xs] / 2}]]
+        if {$shared} { set middle [expr {int($axis) + 150}] }
         set found ""
-        foreach wide {1 0} {
+        foreach {wide keep} {1 800 0 800 0 400} {
+            if {$found ne ""} break
             for {set d 0} {$found eq "" && ($middle - $d >= $lo || $middle + $d <= $hi)} {incr d 10} {
-                foreach sx [list [expr {$middle - $d}] [expr {$middle + $d}]] {
-                    if {$sx < $lo || $sx > $hi} continue
-                    if {[strap_free $net $sx $y1 $y2 $row_spans $row_pins $row_obstacles $straps $wide]} {
-                        set found $sx
+                foreach sx [list [expr {$middle - ($flip ? -$d : $d)}] [expr {$middle + ($flip ? -$d : $d)}]] {
+                    if {$sx < $lo || $sx > $hi || ($shared && $sx < $axis + 150)} continue
+                    set places [expr {$shared ? [list $sx [expr {int(round(2 * $axis - $sx))}]] : [list $sx]}]
+                    set free 1
+                    foreach place $places {
+                        if {![strap_free $net $place $y1 $y2 $row_spans $row_pins $row_obstacles $straps $wide $keep]} { set free 0 }
+                    }
+                    if {$free} {
+                        set found $places
                         if {!$wide} { puts "$cell: strap of $net without the 2 um clearance" }
+                        if {$keep < 800} { puts "$cell: strap of $net within 4 um of a matched pair" }
                         break
                     }
                 }
             }
         }
         if {$found eq ""} { error "$cell: no place for the strap of $net" }
-        lappend straps [list $found $y1 $y2 $net]
+        foreach place $found { lappend straps [list $place $y1 $y2 $net] }
         dict set strap_x $net $found
     }
 
     # channels, then straps
     set spans [dict create]
     set label_at [dict create]
-    foreach pins $row_pins y0 $channel_y assign $assigns {
-        foreach track [channel $pins $y0 $strap_x $assign] {
+    foreach pins $row_pins y0 $channel_y assign $assigns extent $extents {
+        foreach track [channel $pins $y0 $strap_x $assign $extent] {
             lassign $track net ty tx
             if {![dict exists $label_at $net]} { dict set label_at $net [list $tx $ty metal3] }
             if {![dict exists $strap_x $net]} continue
-            via3 [dict get $strap_x $net] $ty
+            foreach sx [dict get $strap_x $net] { via3 $sx $ty }
             dict lappend spans $net $ty
         }
     }
-    dict for {net sx} $strap_x {
+    dict for {net places} $strap_x {
         set ys [dict get $spans $net]
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 42}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 42}]
-        rect m4 [expr {$sx-42}] $y1 [expr {$sx+42}] $y2
-        dict set label_at $net [list $sx [expr {$y1 + 42}] metal4]
+        foreach sx $places { rect m4 [expr {$sx-42}] $y1 [expr {$sx+42}] $y2 }
+        dict set label_at $net [list [lindex $places 0] [expr {$y1 + 42}] metal4]
     }
     paint_cuts
 
@@ -567,8 +776,11 @@ proc build_cell {cell rows ports} {
     return [list $right $height]
 }
 
-# a strap must clear the metal4 of other nets in every row and channel it crosses
-proc strap_free {net sx y1 y2 row_spans row_pins row_obstacles straps wide} {
+# a strap must clear the metal4 of other nets in every row and channel it crosses, and it keeps
+# 4 um from the stubs and capacitors of a matched pair
+proc strap_free {net sx y1 y2 row_spans row_pins row_obstacles straps wide keep} {
+    global pairs
+    set paired [concat {*}$pairs]
     foreach span $row_spans pins $row_pins obstacles $row_obstacles {
         lassign $span yb yt
         if {$yt < $y1 || $yb > $y2} continue
@@ -576,10 +788,12 @@ proc strap_free {net sx y1 y2 row_spans row_pins row_obstacles straps wide} {
             lassign $pin n px - layer
             # DRC sees no nets, so a stub of its own net must meet the strap or clear it too
             if {$layer eq "m4" && abs($px - $sx) < 150 && ($n ne $net || $px != $sx)} { return 0 }
+            if {[leaf $n] in $paired && $n ne $net && abs($px - $sx) < $keep} { return 0 }
         }
         foreach obstacle $obstacles {
-            lassign $obstacle a b
-            if {$sx + 110 > $a && $sx - 110 < $b} { return 0 }
+            lassign $obstacle a b held
+            set margin [expr {$held ? $keep : 110}]
+            if {$sx + $margin > $a && $sx - $margin < $b} { return 0 }
         }
     }
     # where it can, a strap of a sensitive net or a clock keeps 2 um from other straps
@@ -608,8 +822,10 @@ proc row_width {items} {
 }
 
 # ---------------------------------------------------------------------------
-# Netlists. One line a device: name, kit device, w, l, then drain gate source bulk; a
-# matched pair: names, pair, kit device, w and l of each, then the terminals of each; capacitors: name, cap, w, l, top plate, bottom plate; resistors: name, kit device, l, ends, body.
+# Netlists. One line a device: name, kit device, w, l, then drain gate source bulk, and for the
+# ZCD's storage switches the net of a mirror stub. A matched pair: names, pair, kit device, w and
+# l of each, then the terminals of each. Capacitors: name, cap, w, l, top plate, bottom plate.
+# Resistors: name, kit device, l, ends, body.
 
 set zcd {
     {XM1A/XM1B pair nfet_01v8_lvt 9 0.3 {O1A INP TAIL1 VSS} {O1B INN TAIL1 VSS}}
@@ -618,18 +834,18 @@ set zcd {
     {XM2B pfet_01v8_lvt 1.2 0.5 O1B O1B VDD VDD}
     {XCCA cap 4.35 4.35 O1A G2A}
     {XCCB cap 4.35 4.35 O1B G2B}
-    {XSAN nfet_01v8_lvt 1 0.15 G2A AZ REF VSS}
-    {XSBN nfet_01v8_lvt 1 0.15 G2B AZ S2 VSS}
+    {XSAN nfet_01v8_lvt 1 0.15 G2A AZ REF VSS S2}
+    {XSBN nfet_01v8_lvt 1 0.15 G2B AZ S2 VSS REF}
     break
     {XM3A/XM3B pair nfet_01v8_lvt 4 0.18 {D2A G2A TAIL2 VSS} {S2 G2B TAIL2 VSS}}
     {XMT2 nfet_01v8 15 1 TAIL2 VBN VSS VSS}
     {XM4A pfet_01v8_lvt 1.5 0.35 D2A D2A VDD VDD}
     {XM4B pfet_01v8_lvt 1.5 0.35 S2 D2A VDD VDD}
     break
-    {XM5H pfet_01v8 1 0.15 HP AZ VDD VDD}
+    {XM5H pfet_01v8 1 0.15 HP VSS VDD VDD}
     {XM5P pfet_01v8_lvt 1 0.42 T S2 HP VDD}
     {XM5N nfet_01v8 0.42 0.42 T S2 NF VSS}
-    {XM5F nfet_01v8 1 0.15 NF VDD VSS VSS}
+    {XM5F nfet_01v8 1 0.15 NF AZB VSS VSS}
     {XM8N nfet_01v8 1.5 0.15 ZB T VSS VSS}
     {XM8P pfet_01v8 1.5 0.15 ZB T VDD VDD}
     {XM6N nfet_01v8 0.65 0.15 Z ZB VSS VSS}
@@ -639,6 +855,8 @@ set zcd {
     {XM7P pfet_01v8_lvt 1 0.42 REF REF RP VDD}
     {XM7N nfet_01v8 0.42 0.42 REF REF RN VSS}
     {XM7F nfet_01v8 1 0.15 RN AZ VSS VSS}
+    {XM9N nfet_01v8 0.42 0.15 AZB AZ VSS VSS}
+    {XM9P pfet_01v8 0.84 0.15 AZB AZ VDD VDD}
 }
 
 set csrc {
@@ -863,7 +1081,7 @@ proc flatten {block items ports nets} {
         switch -glob -- $kind {
             pair { set slots {5 6} }
             cap { set slots {4 5} }
-            *fet* { set slots {4 5 6 7} }
+            *fet* { set slots [expr {[llength $item] > 8 ? {4 5 6 7 8} : {4 5 6 7}}] }
             res* { set slots {3 4 5} }
         }
         foreach slot $slots {
@@ -890,15 +1108,18 @@ proc flatten {block items ports nets} {
 # same rows, the clocks leave the buffers sideways into the switch rows, and Z, ZB, CG1, CG2 and
 # KICK stay within the rows of their half. In each half's row the devices on those nets stand
 # nearest the array. The ZCD's trip replica stands at the far end of its row, past the buffers, so
-# S2, T and ZB stay short.
+# S2, T and ZB stay short. Its storage capacitors and switches stand as CCA, SAN, SBN and CCB,
+# the last two flipped, so each G2 net sees the mirror image of the other's surroundings. The
+# switches carry mirror stubs, S2 beside G2A and REF beside G2B, to match the source stubs beside
+# their drains.
 set half_rows {
     {sw:XSPR sw:XSWTN sw:XSWTP sw:XSWRN sw:XSAIN sw:XSAIP sw:XSBIN sw:XSBIP sw:XSUN sw:XSUP
         sw:XSMN sw:XSMP sw:XSDN sw:XSDP sw:XSBTN sw:XSBTP}
     {cmff:XSPIN cmff:XSPIP cmff:XSNIN cmff:XSNIP cmff:XSPTN cmff:XSPTP cmff:XSNTN cmff:XSNTP}
     {sw:XSXN cmff:XSYN cmff:XCK cmff:XCB}
-    {zcd:XM1A/XM1B zcd:XMT1 zcd:XM2A zcd:XM2B zcd:XCCA zcd:XCCB zcd:XSAN zcd:XSBN zcd:XM3A/XM3B zcd:XMT2
+    {zcd:XM1A/XM1B zcd:XMT1 zcd:XM2A zcd:XM2B zcd:XCCA zcd:XSAN zcd:XSBN zcd:XCCB zcd:XM3A/XM3B zcd:XMT2
         zcd:XM4A zcd:XM4B zcd:XM5P zcd:XM5N zcd:XM5H zcd:XM5F zcd:XM8N zcd:XM8P zcd:XM6N zcd:XM6P
-        zcd:XM7P zcd:XM7N zcd:XM7H zcd:XM7F}
+        zcd:XM7P zcd:XM7N zcd:XM7H zcd:XM7F zcd:XM9N zcd:XM9P}
     {ctl:XG2ND ctl:XG2NK ctl:XG1NK ctl:XG1NP ctl:XE2NA ctl:XE2NC ctl:XE2PA ctl:XE2PC ctl:XE1NA ctl:XE1NC
         ctl:XE1PA ctl:XE1PC ctl:XSDNB ctl:XSDPB ctl:XG2NZ ctl:XG1NZ ctl:XG2PZ ctl:XG1PZ ctl:XSDPA ctl:XSDNA
         ctl:XE2PB ctl:XE2NB ctl:XE1PB ctl:XE1NB ctl:XK2PB ctl:XK2NB ctl:XK2PA ctl:XK2NA ctl:XK2NR ctl:XK2PR
@@ -918,7 +1139,7 @@ set half_rows {
 # Capacitor array of both halves within a ring of dummies. Letters name the units of the P half
 # (a, b: C1A, C1B; w: C2; s, n: the CMFF's Cs to SP and SN), and capitals the N half's. Each half
 # is common-centroid in its own 2 x 5 block, and the N block mirrors the P block about the
-# array's centre line.
+# array's centre line. The units of the left half are flipped, so the plate contacts mirror too.
 set unit 4.85
 set unit_nets {
     a {XP BAP} b {XP BBP} w {XP WP} s {YP SPP} n {YP SNP}
@@ -936,9 +1157,10 @@ set index 0
 set row_index 0
 foreach pattern $array_rows {
     incr row_index
-    foreach letter $pattern {
+    foreach letter $pattern column [lsearch -all $pattern *] {
         lassign [dict get $unit_nets $letter] top bottom
-        dict set center_devices array$row_index:[incr index] [list XCU$index cap $unit $unit $top $bottom]
+        set name [expr {2 * $column < [llength $pattern] ? "~XCU" : "XCU"}][incr index]
+        dict set center_devices array$row_index:$index [list $name cap $unit $unit $top $bottom]
     }
 }
 foreach item [concat $clocks $dac] { dict set center_devices [lindex $item 0] $item }
@@ -990,7 +1212,7 @@ set top_ports {VDD VSS VINP VINN VOUTP VOUTN VCM VREFP VREFN PHS PHT DUP DMID DD
 # Build
 
 proc build {} {
-    global center_rows center_devices top_ports
+    global center_rows center_devices top_ports axis
     set rows_p [half p {VDD VSS VINP VINP VINN VCM VREFP VREFN PHSE PHSD PHSDB PHTE PHTB CU CUB CM CMB CD CDB
         IZCD IRAMP TRIM3 TRIM2 TRIM1 TRIM0 XP YP SPP SNP BAP BBP WP VOUTP}]
     # the N half's fine source is held at the mid code, so the trim moves the P half alone
@@ -1007,18 +1229,26 @@ proc build {} {
         lappend rows_c $row
     }
 
-    # the N half right-aligned against the centre column, the P half left-aligned after it
+    # the N half right-aligned against the centre column, the P half left-aligned after it, and each
+    # row of the centre column centred on the axis
     load mdac_cmff
     set gap [iu 1.5]
     set widths_n [lmap row $rows_n {row_width $row}]
     set widths_c [lmap row $rows_c {row_width $row}]
     set left [tcl::mathfunc::max {*}$widths_n]
     set middle [tcl::mathfunc::max {*}$widths_c]
+    set axis [expr {$left + $gap + $middle / 2.0}]
     set rows {}
     foreach row_n $rows_n width_n $widths_n row_c $rows_c width_c $widths_c row_p $rows_p {
         set row [list [list SPACE space [expr {$width_n > 0 ? $left - $width_n - $gap : $left}]]]
-        lappend row {*}[lreverse $row_n]
-        lappend row {*}$row_c [list SPACE space [expr {$width_c > 0 ? $middle - $width_c - $gap : $middle}]]
+        lappend row {*}[lmap item [lreverse $row_n] {mirrored $item}]
+        set pad [expr {($middle - $width_c) / 2}]
+        if {$width_c > 0 && $pad > $gap} {
+            lappend row [list SPACE space [expr {$pad - $gap}]]
+        } else {
+            set pad 0
+        }
+        lappend row {*}$row_c [list SPACE space [expr {$width_c > 0 ? $middle - $width_c - $pad - $gap : $middle}]]
         lappend row {*}$row_p
         lappend rows $row
     }

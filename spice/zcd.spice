@@ -42,9 +42,9 @@ XM4A D2A D2A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 
 XM4B S2 D2A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * trip reference, on during AZ only
-* A copy of the threshold inverter with its input tied to its output. Each of the two carries a
-* header and a footer of the same size, one of them switched by AZ and the other always on, so both
-* see the same series resistance when they work.
+* A copy of the threshold inverter with its input tied to its output. Each of the two carries an
+* always-on header and a footer switched in opposite phases, so both see the same series resistance
+* when they work.
 * 1/0.42 lvt PMOS over 0.42/0.42 NMOS: trip 0.85, 0.96 and 1.08 V at ss_cold, tt and ff_hot, which
 * keeps the second stage's tail in saturation; 3, 12 and 24 uA through the copy at those corners,
 * for about half of each cycle
@@ -54,11 +54,16 @@ XM7N REF REF RN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd
 XM7F RN AZ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * threshold inverter, off during AZ
-* The header cuts its crossbar current while S2 sits at the trip, and T is then held low.
-XM5H HP AZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The footer cuts its crossbar current while S2 sits at the trip, and T is then held high, so Z is
+* high through the auto-zero and falls in the preset. Held low, T rose at the start of every transfer
+* in which X began above Y and gave Z an extra rising edge before the preset took X down.
+XM5H HP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5P T S2 HP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.42 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5N T S2 NF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM5F NF VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5F NF AZB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum inverter for the footer
+XM9N AZB AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM9P AZB AZ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ZB buffer
 * 1.5/1.5 into the gate drivers: ZB falls to switch the sources off and rises to let the fine source
