@@ -44,7 +44,7 @@ Pins
    * - TRIM[3:0]
      - in
      - static logic
-     - fine-current trim of stage 1, the P half on the code and the N half on its complement, mid code 1000
+     - fine-current trim of stage 1's P half (I2), mid code 1000; a higher code raises the output code
    * - RST_N
      - in
      - logic
@@ -68,6 +68,32 @@ output is preset to ground for the first 3 ns while X settles below Y - K. The c
 the first ZCD edge near 10 ns, KICK returns Y to V_cmff, the fine source ramps X again, and the second edge near
 19.5 ns stops it with X a few millivolts above Y. ``doc/plots/plot_transfer.py`` draws it from that run's probe
 file.
+
+Production trim
+---------------
+
+The trim moves the fine current I2 of stage 1's P half in 16 binary steps, and the N half's fine current stays at
+the mid code. A higher code gives the P half a larger final overshoot, which raises the residue and so the output
+code at zero input. The trim is found once for each part at 1.8 V and 27 C and then held over supply and
+temperature:
+
+1. Apply zero differential input at 0.9 V common mode and run the converter for a few cycles after power-up
+   (see Wake-up).
+2. Search TRIM[3:0] from the MSB down, two bits a step: for each step try the three codes that set the two bits
+   under test above the bits already kept, read D three cycles later, and keep the largest trial code that
+   still reads below 32.
+3. Store the code in the part's trim fuses or register and apply it from then on.
+
+This is the search that the offset and codes benches run (``tester/search.py``). The code ends at the largest
+value whose output at zero input is below midscale, so the trimmed transition lies between 0 and one step above
+0 V at the trim point. The Monte Carlo page of the first stage gives the step and the codes over mismatch.
+
+Wake-up
+-------
+
+The converter needs a few cycles after the supply comes up before its codes are right. ``benches/wakeup.sp``
+ramps the supply from 0 V through the package RC (about 20 ns to 99%) with PH1 and PH2 running and a DC input at
+the centre of code 40, and counts the samples before the first right code that stays right.
 
 Performance
 -----------

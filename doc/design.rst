@@ -51,11 +51,12 @@ high-gain region and the inverter is exactly at its threshold, at every corner a
 follows the supply (about 0.85, 0.96 and 1.08 V at ss_cold, tt and ff_hot), and the second stage's pair keeps
 its tail in saturation down to 0.85 V of input common mode.
 
-The threshold inverter and its copy are both 1/0.42 lvt PMOS over 0.42/0.42 NMOS, with a 1/0.15 header and
-footer each. In the inverter the header is switched off by AZ, so it draws nothing while S2 sits at its trip,
-and in the copy the footer is switched on by AZ, so the copy draws current only during the auto-zero. Their
-series devices match, so the two trips match. The threshold inverter drives only a 1.5/0.15 buffer, which drives
-ZB and its 45 fF of drawn wiring, and the Z inverter after it. The small inverter keeps its kick-back onto S2
+The threshold inverter and its copy are both 1/0.42 lvt PMOS over 0.42/0.42 NMOS, with an always-on 1/0.15
+header and a switched 1/0.15 footer each. The inverter's footer is off during the auto-zero, so it draws nothing
+while S2 sits at its trip and holds T high (Z high, as the phase control expects from the sampling phase). The
+copy's footer is on only during the auto-zero, so the copy draws current only then. Their series devices match,
+so the two trips match (design failure note "Extra Z edge at the start of a transfer"). The threshold inverter drives only a 1.5/0.15 buffer, which drives
+ZB and its 32 fF of drawn wiring, and the Z inverter after it. The small inverter keeps its kick-back onto S2
 small, which had given about 8 mV of apparent hysteresis when the inverter drove ZB directly, and it removes ZB's
 load from the loop delay (design failure note "Second-stage offset storage alone left the falling edge stuck").
 
@@ -207,52 +208,45 @@ both Cs of a half share one centroid. The N block mirrors the P block about the 
 have both plates on VSS, and LVS drops them as shorted dummies. Cb and Ck of each CMFF have their own sizes and sit
 in row 3 of their half. The ZCD input pairs and its second-stage pairs are drawn as ABBA fingers.
 
-The cell measures 374.9 x 266.1 um (99,150 um\ :sup:`2`). It was 371.4 x 272.5 um before the ZCD stored its
+The cell measures 389.3 x 266.1 um (103,000 um\ :sup:`2`). It was 371.4 x 272.5 um before the ZCD stored its
 second stage's offset and the trim moved to one half, and 311.1 x 271.7 um before the ZCD, the kick path and the
 coarse source were widened and the ready latch was added (design failure note "Transfer phase too short on the
 extracted first stage"). In the ZCD row the threshold inverter stands right after the second stage's mirror and
 the buffers after it, so S2, T and ZB stay short; the trip copy stands last, since REF matters only during the
-auto-zero. ``signoff run signoff/mdac_cmff.toml --only drc,lvs,pex`` on commit 08a4656 passes DRC (the PDK's
-KLayout deck and Magic's rules, zero errors), LVS (374 devices and 20 ports) and extraction (4,907 fF of
-wiring). The
+auto-zero. G2A and G2B float on CCA and CCB through the whole transfer, so they have the same neighbours in
+each half and the halves mirror each other (design failure note "Systematic offset from the ZCD's floating
+gates"). ``signoff run signoff/mdac_cmff.toml --only drc,lvs,pex`` on commit 3ac8a42 passes DRC (the PDK's KLayout
+deck and Magic's rules, zero errors), LVS and extraction (5,195 fF of wiring). The script prints one strap of WN
+placed without the 2 um clearance. The
 planted fault ``tests/faults/layout_c1_unit_swapped.patch`` turns one C1a unit of the P half into a C1b unit, and
 LVS catches it.
 
 The extracted wiring of that run (capacitance to all other nets) is well above the schematic's old estimates of 5
-fF on X and Y, 2 fF on the ZCD's nodes and 10 fF on a clock:
+fF on X and Y, 2 fF on the ZCD's nodes and 10 fF on a clock. Both halves carry the same figures:
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - P half
-     - N half
-   * - X
-     - 46 fF
-     - 50 fF
-   * - Y
-     - 48 fF
-     - 48 fF
+     - each half
+   * - X, Y
+     - 51 and 53 fF
    * - ZCD inner nodes (O1A, O1B, G2A, G2B, D2A)
-     - 12 to 20 fF
-     - 10 to 16 fF
+     - 15 to 22 fF
    * - S2, T
-     - 18 and 6 fF
-     - 15 and 6 fF
+     - 23 and 6 fF
    * - REF, the trip copy's output
-     - 20 fF
-     - 27 fF
+     - 21 fF
    * - ZCD tails (TAIL1, TAIL2)
-     - 27 and 26 fF
-     - 27 and 24 fF
+     - 29 and 27 fF
    * - Z, ZB
-     - 21 and 45 fF
-     - 20 and 45 fF
-   * - KICK, KN
-     - 55 and 28 fF
-     - 58 and 27 fF
+     - 25 and 32 fF
+   * - CG1, CG2
+     - 36 and 30 fF
+   * - KICK
+     - 51 fF
 
-The extraction of commit 5637aa3 gave CG1 and CG2 32 to 34 fF in each half, and the shared clocks PHSE 102 fF, PHSD 85 fF, PHSDB 109 fF, PHTE 132 fF and PHTB 158 fF. About 18 to 20 fF
+The extraction of commit 5637aa3 gave the shared clocks PHSE 102 fF, PHSD 85 fF, PHSDB 109 fF, PHTE 132 fF and PHTB 158 fF. About 18 to 20 fF
 of X lies between its tracks and the bottom plates of its own C1a, C1b and C2 units, and about 13 fF of Y between
 its tracks and SP and SN. Y and KN share 3.8 fF in each half, in parallel with Ck. That part is in parallel with the capacitors and loads neither node. Most of the rest is
 the guard ring and stubs of each single-finger device, which only a drawing with shared diffusion and tap rows

@@ -85,11 +85,19 @@ Two commands do all the set-up on a fresh machine:
 `.ci/run` installs what the checks import and calls `make test`.
 While designing, one bench at one corner runs with `signoff sim signoff/vinca.toml BENCH --corner tt`.
 
+Outside CI:
+
+| command | what it does |
+|---|---|
+| `make monte-carlo` | the first stage's offset bench (`benches/s1_offset.sp`, extracted stage 1 loaded by stage 2) on 30 mismatch draws at tt, ss_cold and ff_hot, with the production trim search at 1.8 V and 27 C and the code held at the corner; writes `doc/monte_carlo.rst` (about 25 minutes on 8 cores) |
+| `signoff sim sweeps/wakeup.toml wakeup --corner tt,ss_cold,ff_hot` | cycles from the supply ramp to the first right code |
+| `signoff sim sweeps/crossed.toml BENCH --corner C` | one bench at a crossed corner (`doc/crossed_corners.rst`) |
+
 ## Benches
 
 | bench | kind | figures |
 |---|---|---|
-| offset | tester (`python3 -m tester.offset`) | trimmed_mv, pretrim_mv, trim_code, phase_faults, os_coarse_mv, kick_mv, kick_excess_mv |
+| offset | tester (`python3 -m tester.offset`) | trimmed_mv, pretrim_mv, trim_code, phase_faults, os_coarse_mv, kick_mv, kick_od_mv, kick_excess_mv, kick_turn_ns |
 | codes | tester (`python3 -m tester.codes`) | max_error_lsb, trim_code and the transfer checks |
 | cm3 | deck `benches/cm3.sp` | cm_max_v, cm_min_v, at input common mode 0.8 and 1.0 V, and the transfer checks |
 | gain1 | deck `benches/gain1.sp` | gain_min, gain_max and gain_error_pct over the full residue range and trim codes 0000, 1000 and 1111, phase_faults |
@@ -98,7 +106,9 @@ While designing, one bench at one corner runs with `signoff sim signoff/vinca.to
 | stability | deck `benches/stability.sp` | phase_margin_deg of the ramp-reference loop |
 | strongarm_cm | deck `benches/strongarm_cm.sp` | thr_shift_mv over input common mode |
 | flash_thr | deck `benches/flash_thr.sp` | thr_err_max_mv |
-| zcd_offset | deck `benches/zcd_offset.sp` | zcd_offset_mv, zcd_delay_ns |
+| zcd_offset | deck `benches/zcd_offset.sp` | zcd_offset_mv, zcd_rise_mv, zcd_fall_mv, zcd_gap_mv, zcd_fall_od_mv, zcd_delay_ns, zcd_fall_delay_ns, zcd_az_pm_deg, zcd_az_settle_ns (schematic ZCD) |
+| s1_offset | deck `benches/s1_offset.sp`, in `sweeps/monte_carlo.toml` | pretrim_mv, step_mv, pretrim_trim_point_mv, trim_code, trimmed_mv, phase_faults |
+| wakeup | deck `benches/wakeup.sp`, in `sweeps/wakeup.toml` | wake_cycles |
 | demo | deck `benches/demo.sp` | code_k and ideal_k, no row |
 
 The tester drives one ngspice process through its shared library for each continuous transient. It stops at each
@@ -117,5 +127,5 @@ then found by bisection to 0.5 mV at the corner's supply and temperature, at the
 | tests/ | pytest tests of every measurement; `tests/cases/` holds the small decks and the behavioural stand-in they use; `tests/faults/` holds the planted faults |
 | layout/ | `mdac_cmff.tcl`, the Magic script that draws the first stage from the PDK's PCells (`make layout`) |
 | signoff/ | `vinca.toml` and `mdac_cmff.toml`, the locked limits copies `vinca.limits.toml` and `mdac_cmff.limits.toml`, and the open items `pending` |
-| sweeps/ | `crossed.toml`, the crossed corners run outside CI (doc/crossed_corners.rst) |
+| sweeps/ | configurations run outside CI: `crossed.toml` (doc/crossed_corners.rst), `monte_carlo.toml` (doc/monte_carlo.rst), `wakeup.toml` |
 | doc/ | datasheet, design review table, design notes, CPU time, one note for each design failure under `doc/failures/`, plots and their generators under `doc/plots/` |
