@@ -336,6 +336,9 @@ set sensitive {XP XN YP YN IZCD IRAMP O1A O1B G2A G2B S2 D2A T REF}
 set clock_nets {PHS PHT PHSE PHSEB PHSD PHSDB PHTE PHTB}
 set supplies {VSS VDD VCM}
 
+# the ZCD's nodes whose load sets its loop delay, packed first so their stubs stay short
+set loop_nets {O1A O1B S2 D2A T}
+
 # The ZCD's second-stage gates float on their storage capacitors after the auto-zero, so any
 # wiring capacitance that differs between them turns a step on another net into offset. Each
 # pair is drawn on two adjacent tracks of one length between two VSS shield tracks, and the stubs
@@ -356,6 +359,7 @@ proc leaf {net} {
 # A net of the N half and its counterpart in the P half. Tracks and straps are placed in an order
 # that does not change under the mirror, so the N half's wiring mirrors the P half's.
 set axis 0
+set centre_reach 0
 set mirror_pairs {XN XP YN YP SPN SPP SNN SNP BAN BAP BBN BBP WN WP VOUTN VOUTP}
 
 proc counterpart {net} {
@@ -377,6 +381,13 @@ proc on_n_side {net} {
 # the name in the P half, which sorts a net next to its counterpart
 proc canonical {net} {
     return [expr {[on_n_side $net] ? [counterpart $net] : $net}]
+}
+
+# a net with no counterpart and pins on both sides of the axis
+proc shared_net {net xs} {
+    global axis
+    set xs [lsort -integer $xs]
+    return [expr {[counterpart $net] eq $net && [lindex $xs 0] < $axis && [lindex $xs end] > $axis}]
 }
 
 # A net of one half keeps its strap, and so its tracks, on its own side of the axis, where its
@@ -427,7 +438,7 @@ proc neighbours_clash {a b} {
 # spans {net x1 x2} to tracks; returns {net -> track}, the track count and {net -> extent} of
 # the nets drawn to a given extent instead of their pins' (matched pairs and their shields)
 proc pack_tracks {spans} {
-    global sensitive pairs shield_reach
+    global sensitive loop_nets pairs shield_reach
     set used {}
     set assign [dict create]
     set extent [dict create]
@@ -471,13 +482,22 @@ proc pack_tracks {spans} {
         }
     }
 
+    # then the ZCD's loop-delay nodes, the other sensitive nets and the rest
+    set loop {}
     set first {}
     set rest {}
     foreach span $spans {
+        set net [leaf [lindex $span 0]]
         if {[lindex $span 0] in $paired} continue
-        if {[leaf [lindex $span 0]] in $sensitive} { lappend first $span } else { lappend rest $span }
+        if {$net in $loop_nets} {
+            lappend loop $span
+        } elseif {$net in $sensitive} {
+            lappend first $span
+        } else {
+            lappend rest $span
+        }
     }
-    foreach span [concat [lsort -command mirror_order $first] [lsort -command mirror_order $rest]] {
+    foreach span [concat {*}[lmap group [list $loop $first $rest] {lsort -command mirror_order $group}]] {
         lassign $span net x1 x2
         for {set t 0} {1} {incr t} {
             set free 1
@@ -601,7 +621,7 @@ proc item_nets {item} {
 # or on two mirrored straps if both halves share it, clear of every gate stub and capacitor it
 # crosses. Returns {width height}.
 proc build_cell {cell rows ports} {
-    global track_pitch cuts pairs axis
+    global track_pitch cuts pairs axis centre_reach
     set paired [concat {*}$pairs]
     set gap [iu 1.5]
 
@@ -688,13 +708,16 @@ proc build_cell {cell rows ports} {
     }
     set height $y
 
-    # straps, the kick nodes first, then the nets with most pins, each net of the N half right
-    # after its counterpart. The kick node KN drives Y through Ck, and a strap of KN beside Y's added
-    # 3.5 fF to Y in one half only, which made that half's kick 10 mV larger.
+    # Straps, the kick nodes first, then the nets of one half, then those both halves share, and
+    # among them the nets with most pins first, each net of the N half right after its counterpart.
+    # The kick node KN drives Y through Ck, and a strap of KN beside Y's added 3.5 fF to Y in one
+    # half only, which made that half's kick 10 mV larger.
     set strap_x [dict create]
     set straps {}
     set order [lsort -command {apply {{a b} {
         upvar pin_xs p
+        set shared [expr {[shared_net $a [dict get $p $a]] - [shared_net $b [dict get $p $b]]}]
+        if {$shared} { return $shared }
         set count [expr {[llength [dict get $p $b]] - [llength [dict get $p $a]]}]
         if {$count} { return $count }
         set order [string compare [canonical $a] [canonical $b]]
@@ -703,8 +726,9 @@ proc build_cell {cell rows ports} {
     }}} $strapped]
     set first [lsearch -all -inline -glob $order *.KN]
     set order [concat $first [lsearch -all -inline -not -glob $order *.KN]]
-    # A net shared by both halves gets two straps, mirror images of each other, as near the axis as
-    # they fit, so its tracks grow no longer than its pins need.
+    # A net shared by both halves gets two straps, mirror images of each other, as near the centre
+    # column as they fit, so its tracks grow no longer than its pins need. They stay out of the
+    # centre column, where they would pass between the array's units beside X and Y.
     foreach net $order {
         set tys {}
         foreach y0 $channel_y assign $assigns {
@@ -713,18 +737,18 @@ proc build_cell {cell rows ports} {
         set y1 [expr {[tcl::mathfunc::min {*}$tys] - 42}]
         set y2 [expr {[tcl::mathfunc::max {*}$tys] + 42}]
         set xs [lsort -integer [dict get $pin_xs $net]]
-        set shared [expr {[counterpart $net] eq $net && [lindex $xs 0] < $axis && [lindex $xs end] > $axis}]
-        lassign [own_side $net [expr {[lindex $xs 0] - $strap_room}] [expr {[lindex $xs end] + $strap_room}]] lo hi
+        set shared [shared_net $net $xs]
         # the N half searches in mirror image
         set flip [on_n_side $net]
         set middle [lindex $xs [expr {$flip ? ([llength $xs] - 1) / 2 : [llength $xs] / 2}]]
-        if {$shared} { set middle [expr {int($axis) + 150}] }
+        if {$shared} { set middle [expr {int($axis + $centre_reach)}] }
         set found ""
+        lassign [own_side $net [expr {[lindex $xs 0] - $strap_room}] [expr {[lindex $xs end] + $strap_room}]] lo hi
         foreach {wide keep} {1 800 0 800 0 400} {
             if {$found ne ""} break
             for {set d 0} {$found eq "" && ($middle - $d >= $lo || $middle + $d <= $hi)} {incr d 10} {
                 foreach sx [list [expr {$middle - ($flip ? -$d : $d)}] [expr {$middle + ($flip ? -$d : $d)}]] {
-                    if {$sx < $lo || $sx > $hi || ($shared && $sx < $axis + 150)} continue
+                    if {$sx < $lo || $sx > $hi || ($shared && $sx < $axis + $centre_reach)} continue
                     set places [expr {$shared ? [list $sx [expr {int(round(2 * $axis - $sx))}]] : [list $sx]}]
                     set free 1
                     foreach place $places {
@@ -834,7 +858,7 @@ set zcd {
     {XM2B pfet_01v8_lvt 1.2 0.5 O1B O1B VDD VDD}
     {XCCA cap 4.35 4.35 O1A G2A}
     {XCCB cap 4.35 4.35 O1B G2B}
-    {XSAN nfet_01v8_lvt 1 0.15 G2A AZ REF VSS S2}
+    {XSAN nfet_01v8_lvt 1 0.15 G2A AZ REF VSS VSS}
     {XSBN nfet_01v8_lvt 1 0.15 G2B AZ S2 VSS REF}
     break
     {XM3A/XM3B pair nfet_01v8_lvt 4 0.18 {D2A G2A TAIL2 VSS} {S2 G2B TAIL2 VSS}}
@@ -1109,9 +1133,10 @@ proc flatten {block items ports nets} {
 # KICK stay within the rows of their half. In each half's row the devices on those nets stand
 # nearest the array. The ZCD's trip replica stands at the far end of its row, past the buffers, so
 # S2, T and ZB stay short. Its storage capacitors and switches stand as CCA, SAN, SBN and CCB,
-# the last two flipped, so each G2 net sees the mirror image of the other's surroundings. The
-# switches carry mirror stubs, S2 beside G2A and REF beside G2B, to match the source stubs beside
-# their drains.
+# the last two flipped, so each G2 net sees the mirror image of the other's surroundings. XSBN
+# carries a REF stub beside G2B to match the REF source stub beside XSAN's drain, and XSAN a VSS
+# stub in the same place. S2 gets no stub beside G2A: coupled into G2A it feeds the second stage
+# back positively, and S2 is back at its auto-zero level when the ZCD fires.
 set half_rows {
     {sw:XSPR sw:XSWTN sw:XSWTP sw:XSWRN sw:XSAIN sw:XSAIP sw:XSBIN sw:XSBIP sw:XSUN sw:XSUP
         sw:XSMN sw:XSMP sw:XSDN sw:XSDP sw:XSBTN sw:XSBTP}
@@ -1212,7 +1237,7 @@ set top_ports {VDD VSS VINP VINN VOUTP VOUTN VCM VREFP VREFN PHS PHT DUP DMID DD
 # Build
 
 proc build {} {
-    global center_rows center_devices top_ports axis
+    global center_rows center_devices top_ports axis centre_reach
     set rows_p [half p {VDD VSS VINP VINP VINN VCM VREFP VREFN PHSE PHSD PHSDB PHTE PHTB CU CUB CM CMB CD CDB
         IZCD IRAMP TRIM3 TRIM2 TRIM1 TRIM0 XP YP SPP SNP BAP BBP WP VOUTP}]
     # the N half's fine source is held at the mid code, so the trim moves the P half alone
@@ -1238,6 +1263,7 @@ proc build {} {
     set left [tcl::mathfunc::max {*}$widths_n]
     set middle [tcl::mathfunc::max {*}$widths_c]
     set axis [expr {$left + $gap + $middle / 2.0}]
+    set centre_reach [expr {$middle / 2.0 + $gap}]
     set rows {}
     foreach row_n $rows_n width_n $widths_n row_c $rows_c width_c $widths_c row_p $rows_p {
         set row [list [list SPACE space [expr {$width_n > 0 ? $left - $width_n - $gap : $left}]]]
