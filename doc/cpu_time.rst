@@ -145,6 +145,16 @@ The offset runs were made with ``--samples 0``. A run with a mismatch sample loa
 Measured sign-off run
 ---------------------
 
+``.ci/run`` on a clean clone of commit b05c933 (both ZCD stages stored, one-half trim, the redrawn first stage),
+alone on the 8-core machine, under ``/usr/bin/time``: 37.6 minutes of wall time and 15,909 s of CPU time (user
+and system, the layout, 138 unit tests and both configurations), about 265 core-minutes. That is more than the
+226 core-minutes of commit 06cc5f2 measured the same way, and more than the 180 that a two-core machine gives CI.
+The offset runs took 931 s each at tt (29 cycles) and the first stage's own configuration 226 s of wall time for
+its three gain1 runs. Each ZCD has 26 transistors against 16 before, and the cost was not split further. The levers that change no figure were not taken in this run: the trim search's idle slots
+(at most one or two of its twelve cycles, since a step of three trials waits three cycles for its codes) and
+the spare cycles of cm3 and gain1 (one warm-up cycle each, which must first be shown to change no figure at
+every corner). The run before it:
+
 ``.ci/run`` on a clean clone of commit 5637aa3 (faster ZCD and kick path, ready latch, 10 more transistors a half),
 on 8 cores, under ``/usr/bin/time``: 77 minutes of wall time and 30,484 s of CPU time (user and system), about 508
 core-minutes. The offset runs took 1,528 to 1,911 s each and the codes runs 1,626 to 1,715 s; the first stage's

@@ -7,9 +7,11 @@ cycles after each sample. Its main figure is the input-referred offset after a 4
 fine current.
 
 Status: the first stage is drawn (DRC clean, LVS match) and every converter run simulates its extracted netlist.
-The drawn stage converts at tt and meets the offset rows at every corner and sample, but it still loses
-transfers at ss_cold (the largest ones run out of the phase) and at ff_hot (the ZCD sticks after the kick). The real-number model, the logic's own bench and its OpenROAD flow are not built. Several binding rows are
-still missed (see Performance).
+Both stages of every ZCD store their offsets, and the trim acts on the fine current of the first stage's P half.
+The offset rows are met at every corner and sample, within the +-6 mV stretch limit too, and the codes are within
+1 LSB at tt. On the drawn stage the ZCD recovers slowly from overdrive, so a half can stick after the kick in the
+largest transfers at ss_cold and ff_hot, the residue common mode sits above its limit and the residue gain misses
+1% (see Performance). The real-number model, the logic's own bench and its OpenROAD flow are not built.
 
 Pins
 ----
@@ -93,12 +95,15 @@ Wake-up
 
 The converter needs a few cycles after the supply comes up before its codes are right. ``benches/wakeup.sp``
 ramps the supply from 0 V through the package RC (about 20 ns to 99%) with PH1 and PH2 running and a DC input at
-the centre of code 40, and counts the samples before the first right code that stays right.
+the centre of code 40, and counts the samples before the first right code that stays right. It gave 1, 3 and 1
+samples at tt, ss_cold and ff_hot on the circuits of commit 06cc5f2 (extracted first stage), and 1 and 2 at tt
+and ss_cold with the stored ZCD on a drawing between commits 3ac8a42 and b05c933. Conversions after the third
+sample are therefore settled at every corner measured.
 
 Performance
 -----------
 
-All figures are from one ``signoff run`` of both configurations of commit 5637aa3, made by ``.ci/run`` on a clean
+All figures are from one ``signoff run`` of both configurations of commit b05c933, made by ``.ci/run`` on a clean
 clone (8 cores). The first stage is simulated from its extracted layout (capacitance only), every other block
 from its schematic. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C,
 passives low). Offset rows carry three mismatch samples at each corner.
@@ -112,31 +117,31 @@ passives low). Offset rows carry three mismatch samples at each corner.
      - status
    * - offset after trim
      - within +-12 mV
-     - -3.25 to +3.75 mV
-     - met
+     - -0.75 to +4.25 mV
+     - met (within the +-6 mV stretch too)
    * - offset before trim
      - reported
-     - -6.75 to +7.75 mV
+     - -7.25 to +0.25 mV
      -
    * - code error at 16 DC inputs, tt
      - 1 LSB
-     - 0 LSB
+     - 1 LSB
      - met
    * - code error at 16 DC inputs, every corner
      - 1 LSB
-     - 0 LSB at tt, 2 LSB at ss_cold and ff_hot
-     - missed at ss_cold and ff_hot
+     - 1 LSB at tt and ff_hot, 2 LSB at ss_cold
+     - missed at ss_cold
    * - third-stage residue common mode
      - 0.84 to 0.96 V
-     - 0.845 to 0.945 V
-     - met
+     - 1.023 to 1.074 V
+     - missed
    * - first-stage residue gain
      - 1.98 to 2.02
-     - 1.982 to 2.005 at tt; no figure at ss_cold and ff_hot, where the drawn stage loses transfers
-     - met at tt, missed at ss_cold and ff_hot
+     - 1.946 to 1.964 at tt; no figure at ss_cold and ff_hot, where a half sticks after the kick
+     - missed
    * - power at 10 MS/s, tt
      - 1.5 mW
-     - 1.364 mW (1.317 mW from VDD, the rest from the references)
+     - 1.478 mW (1.434 mW from VDD, the rest from the references)
      - met
    * - bias start-up, smallest reference current
      - 5 uA
@@ -147,8 +152,9 @@ passives low). Offset rows carry three mismatch samples at each corner.
      - 59.6 deg
      - met
 
-The drawn first stage converts at tt. At ss_cold, with resistors and capacitors high, its largest transfers do
-not finish within the 48 ns phase, and at ff_hot its ZCD sticks after the kick in transfers with a small output,
-because after a large overdrive the ZCD's threshold sits 10 to 15 mV below X = Y; that gives the phase faults and
-the 2 LSB at those corners. The trim is differential (the N half takes the complementary code); its step was about 1.3 mV at tt before the ZCD was changed, and the trim searches of this run chose codes 3 to 15 (1111 in the codes run at ff_hot). Power
-excludes the correction logic, which draws nothing in d_cosim. Its share is to be added from the routed logic.
+The offset figures hold with the trim's codes between 0000 and 1000 at the held corners (ff_hot sample 2 ended
+at 0000, -7.25 mV before trim). The first stage's own Monte Carlo (``doc/monte_carlo.rst``, tt, 30 draws) gives
+1.72 mV of sigma before trim over 29 draws and +0.05 to +1.15 mV after it; one draw faults at zero input. The
+slow recovery of the ZCD's second stage on its drawn wiring sets the common-mode and gain misses and the phase
+faults (design failure note "ZCD slow to recover from overdrive on the drawn wiring"). Power excludes the
+correction logic, which draws nothing in d_cosim. Its share is to be added from the routed logic.

@@ -208,20 +208,23 @@ both Cs of a half share one centroid. The N block mirrors the P block about the 
 have both plates on VSS, and LVS drops them as shorted dummies. Cb and Ck of each CMFF have their own sizes and sit
 in row 3 of their half. The ZCD input pairs and its second-stage pairs are drawn as ABBA fingers.
 
-The cell measures 389.3 x 266.1 um (103,000 um\ :sup:`2`). It was 371.4 x 272.5 um before the ZCD stored its
+The cell measures 389.3 x 265.3 um (102,700 um\ :sup:`2`). It was 371.4 x 272.5 um before the ZCD stored its
 second stage's offset and the trim moved to one half, and 311.1 x 271.7 um before the ZCD, the kick path and the
 coarse source were widened and the ready latch was added (design failure note "Transfer phase too short on the
 extracted first stage"). In the ZCD row the threshold inverter stands right after the second stage's mirror and
 the buffers after it, so S2, T and ZB stay short; the trip copy stands last, since REF matters only during the
-auto-zero. G2A and G2B float on CCA and CCB through the whole transfer, so they have the same neighbours in
-each half and the halves mirror each other (design failure note "Systematic offset from the ZCD's floating
-gates"). ``signoff run signoff/mdac_cmff.toml --only drc,lvs,pex`` on commit 3ac8a42 passes DRC (the PDK's KLayout
-deck and Magic's rules, zero errors), LVS and extraction (5,195 fF of wiring). The script prints one strap of WN
-placed without the 2 um clearance. The
+auto-zero. G2A and G2B float on CCA and CCB through the whole transfer, so they run as a pair of equal tracks
+with a VSS shield on each side, their switches and capacitors stand in mirrored order with matching stubs, and
+the N half is drawn as a true mirror of the P half, with nets used by both halves getting two mirrored straps
+(design failure note "Systematic offset from the ZCD's floating gates"). The ZCD's loop nodes (O1A, O1B, S2, D2A,
+T) take the lowest tracks, so their stubs stay short. ``signoff run signoff/mdac_cmff.toml --only drc,lvs,pex`` on
+the tree of commit b05c933 passes DRC (the PDK's KLayout deck and Magic's rules, zero errors), LVS (378 devices and
+20 ports) and extraction (5,371 fF of wiring). The script prints one strap of PHTB placed within 4 um of the G2
+pair. The
 planted fault ``tests/faults/layout_c1_unit_swapped.patch`` turns one C1a unit of the P half into a C1b unit, and
 LVS catches it.
 
-The extracted wiring of that run (capacitance to all other nets) is well above the schematic's old estimates of 5
+The extracted wiring of that extraction (capacitance to all other nets) is well above the schematic's old estimates of 5
 fF on X and Y, 2 fF on the ZCD's nodes and 10 fF on a clock. Both halves carry the same figures:
 
 .. list-table::
@@ -230,23 +233,24 @@ fF on X and Y, 2 fF on the ZCD's nodes and 10 fF on a clock. Both halves carry t
    * - net
      - each half
    * - X, Y
-     - 51 and 53 fF
+     - 49 and 48 fF
    * - ZCD inner nodes (O1A, O1B, G2A, G2B, D2A)
-     - 15 to 22 fF
+     - 14 to 21 fF
    * - S2, T
-     - 23 and 6 fF
+     - 18 and 6 fF
    * - REF, the trip copy's output
-     - 21 fF
+     - 24 fF
    * - ZCD tails (TAIL1, TAIL2)
-     - 29 and 27 fF
+     - 29 and 26 fF
    * - Z, ZB
      - 25 and 32 fF
    * - CG1, CG2
-     - 36 and 30 fF
+     - 37 and 30 fF
    * - KICK
-     - 51 fF
+     - 54 fF
 
-The extraction of commit 5637aa3 gave the shared clocks PHSE 102 fF, PHSD 85 fF, PHSDB 109 fF, PHTE 132 fF and PHTB 158 fF. About 18 to 20 fF
+The shared clocks carry PHSE 265 fF, PHSD 105 fF, PHSDB 133 fF, PHTE 165 fF and PHTB 172 fF, more than before
+because of the mirrored straps. About 18 to 20 fF
 of X lies between its tracks and the bottom plates of its own C1a, C1b and C2 units, and about 13 fF of Y between
 its tracks and SP and SN. Y and KN share 3.8 fF in each half, in parallel with Ck. That part is in parallel with the capacitors and loads neither node. Most of the rest is
 the guard ring and stubs of each single-finger device, which only a drawing with shared diffusion and tap rows

@@ -302,3 +302,55 @@ fix taken and the run that now covers it.
        one-half trim against the same without it: 1.9646 to 1.9776 against 1.9650 to 1.9761, the same within
        0.1%. The extracted stage is judged by the gain rows.
      - ``gain1`` at every corner (s1_gain_min, s1_gain_max, gain_error).
+   * - O10
+     - Found after the design, on the extracted stage: the second stage's output swings from rail to rail under
+       the preset's and the kick's overdrive, and on the drawn wiring (S2 23 fF, D2A 17 fF) it takes about 3 ns
+       to come back to the trip. The coarse overshoot then reaches the kick in the half whose output ends low,
+       and Z never falls after the kick (gain1 at tt on commit 3ac8a42: 21 phase faults, the gain withheld;
+       on the drawing of commit b05c933, with S2 at 18 fF: no fault, overshoot 76.9 mV against an 81.3 mV
+       kick).
+     - serious
+     - Open (design failure note "ZCD slow to recover from overdrive on the drawn wiring", three attempts). The
+       ZCD bench does not carry the drawn wiring of its inner nodes, so its delay rows speak for the schematic
+       only.
+     - ``gain1``, ``codes``, ``cm3`` and the phase-fault rows, on the pending list.
+
+Findings on the drawn stage
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 60
+
+   * - #
+     - Fix
+     - Run that shows it
+   * - D1
+     - Both ZCD stages store their offsets (ZCD offset storage, design notes).
+     - ``signoff sim signoff/vinca.toml zcd_offset`` at tt, ss_cold and ff_hot (schematic ZCD, three draws):
+       the residual offset at X is within -1.04 to +0.38 mV on commit 3ac8a42's ZCD. ``make monte-carlo``
+       (Monte Carlo page of the first stage, extracted stage 1): at tt the pre-trim offset of the 29 draws
+       whose transfers do not fault has 1.72 mV of sigma (-3.53 to +3.89 mV), against 11.83 mV on the stage of
+       commit 06cc5f2 (``signoff sim sweeps/monte_carlo.toml s1_offset --corner tt --samples 30 --seed 7`` at
+       that commit's circuits and drawing, run before the ZCD was changed).
+   * - D2
+     - The trim moves I2 of the P half alone, on the legs it had.
+     - Monte Carlo page: at tt 29 of 30 draws end at +0.05 to +1.15 mV after the trim, with codes 0010 to
+       1110; the one draw whose transfers fault at zero input (O10) ends at 1111 and +28.9 mV.
+   * - D4
+     - The kick-margin rows subtract the ZCD's fall bound (zcd_fall_overdrive, 5 mV) from the overdrive after
+       the kick, and kick_turn rows hold the time from KICK to Z falling.
+     - ``codes`` and ``offset`` in the sign-off run (kick_excess, kick_od_mv and kick_turn_ns); the misses
+       stand on the pending list with O10.
+   * - D9
+     - ``signoff/mdac_cmff.toml`` takes the converter's option line.
+     - ``signoff run signoff/mdac_cmff.toml`` (gain1 under the same options as in ``signoff/vinca.toml``).
+   * - D12
+     - The wake-up is measured (samples before the first right code that stays right, input at the centre of
+       code 40): ``signoff sim sweeps/wakeup.toml wakeup --corner tt,ss_cold,ff_hot`` gave 1, 3 and 1 on
+       commit 06cc5f2's circuits, and 1 and 2 at tt and ss_cold with the stored ZCD on a drawing between
+       commits 3ac8a42 and b05c933 (its ff_hot run was stopped before the end). ``make demo`` starts its
+       inputs at sample 2, after the wake-up at tt. The demo's low codes are not a
+       wake-up effect: the same bench with its input at the centre of code 8 read 7 in every one of its twelve
+       samples at tt on commit 06cc5f2, so it is a steady error of one LSB at that input with the trim at 1000.
+     - ``benches/wakeup.sp``; ``make demo``.

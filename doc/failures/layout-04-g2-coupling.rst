@@ -15,7 +15,11 @@ netlist to ground, with their load kept, showed it: all couplings of G2A and G2B
 mV; only those to REF and S2, about half of the offset left; only those to VOUTP and VOUTN, about half left;
 those to IZCD, the tails, the C1 bottom plates, O1A, O1B, X and Y, no change.
 
-Fix: the drawing gives G2A and G2B the same neighbours in each half and mirrors the halves, and keeps VOUTP and
-VOUTN away from them. ``signoff run signoff/mdac_cmff.toml --only drc,lvs,pex`` on commit 3ac8a42 gives both
-halves the same couplings to within 0.01 fF (for example REF 0.76 and 0.67 fF, S2 0.73 and 0.99 fF, VOUT none to
-G2A and G2B in both halves), and the same stage-1 deck gives -0.51 mV at tt without mismatch.
+Fix: G2A and G2B run as a pair of equal tracks with a VSS shield on each side, their switches and capacitors
+stand in mirrored order with matching stubs (XSBN carries a REF stub beside its G2B drain to match XSAN's
+source), and the N half is drawn as a true mirror of the P half, since routing differences between the halves on
+X, Y, ZB and TAIL1 still left 1.3 to 1.8 mV with G2 balanced. An intermediate drawing (commit 3ac8a42) reached
+-0.51 mV but put straps of shared nets between array units beside X and Y and lengthened S2, which cost the kick
+enough that the half with the low output stuck at tt (design failure note "ZCD slow to recover from overdrive on
+the drawn wiring"). The drawing of commit b05c933 gives both halves the same couplings, G2A against G2B 0.76 and
+0.66 fF to REF and none to VOUTP or VOUTN, and the same stage-1 deck gives -0.35 mV at tt without mismatch.

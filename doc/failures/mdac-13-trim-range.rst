@@ -1,5 +1,5 @@
-Trim range smaller than the offset (partly fixed)
-=================================================
+Trim range smaller than the offset
+==================================
 
 Symptom: in the sign-off run of commit 7a32b92 the trim search ended at code 1111 in the worst samples, and
 offset_trimmed reached 13.75 mV at ss_cold. A stage deck of the review of the first cut gave 0.76 mV a step at
@@ -15,3 +15,9 @@ Fix: the N half now takes the complementary code, which doubles the step without
 ss_cold, so +-9.5 mV, +-11.9 mV and +-5.2 mV of range. What is left open: the pre-trim offset (8.4 mV sd at tt,
 design failure note "Random offset from the ZCD's second stage") needs about twice this range, and at ss_cold
 the held code keeps only 0.70/1.17 of the correction found at ss, 1.8 V and 27 C.
+
+Later fix: with both ZCD stages storing their offsets (design failure note "Random offset from the ZCD's second
+stage"), the offset before trim fell to about 1.7 mV of sigma at tt on the extracted stage (Monte Carlo page of
+the first stage), and the trim went back to the fine current of the P half alone, as the specification
+describes, on the same legs. The average step at the input is then 0.71 to 0.93 mV at tt on the extracted stage,
+and no search of the 29 sound draws at tt ended at 0000 or 1111.

@@ -33,6 +33,11 @@ Attempts:
    extracted netlist: S2's peak fell from 1.78 to 1.67 V, the coarse delay stayed at 3.0 ns and the low half
    still made one edge (hand run of the gain1 deck, 400 ns).
 
+Where it stands: the drawing of commit b05c933 keeps S2 at 18 fF and the kick clear of the array's straps, and
+``signoff sim signoff/vinca.toml gain1 --corner tt`` on its tree gives no phase fault, a coarse overshoot of
+76.9 mV against an 81.3 mV kick and a gain of 1.946 to 1.964 (2.7%, against the 1% row). The margin is a few
+millivolts, and the sign-off run gives the other corners.
+
 Fix: open. The second stage needs a swing limit close to its trip (a clamp referenced to the trip copy, or a
 lower-gain load) or more current into its drawn capacitance, and the ZCD bench must carry the drawn wiring of
 its inner nodes so that its delay rows speak for the drawn stage. The kick and coarse overshoot are then set as

@@ -24,22 +24,22 @@ The first stage (mdac_cmff, both halves and their CMFF) is drawn in Magic, passe
 bench and gain1 simulate its extracted netlist (capacitance only). The other blocks are simulated from their
 schematics. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.98 V, 125 C, resistors and capacitors low). The figures below come from one run of `signoff run` on both
-configurations of commit 5637aa3, made by `.ci/run` on a clean clone (77 minutes on 8 cores). `signoff run` writes the whole
-table to `build/signoff/NAME/spec/table.md`.
+configurations of commit b05c933, made by `.ci/run` on a clean clone (37.6 minutes on 8 cores). `signoff run`
+writes the whole table to `build/signoff/NAME/spec/table.md`.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| offset_trimmed | within +-12 mV | +3.75 mV (nine runs: -3.25 to +3.75 mV) | ff_hot sample 3 | met |
-| offset_trimmed_stretch | within +-6 mV | +3.75 mV | ff_hot sample 3 | met (stretch) |
-| offset_pretrim (beside it) | none | -6.75 to +7.75 mV | nine runs | reported |
-| codes_tt | 1 LSB | 0 LSB | tt | met |
-| codes | 1 LSB | 2 LSB (2 at ff_hot, 0 at tt) | ss_cold | missed |
-| residue_cm_high | 0.96 V at most | 0.945 V | ss_cold, input common mode 1.0 V | met |
-| residue_cm_low | 0.84 V at least | 0.845 V | ff_hot, input common mode 1.0 V | met |
-| s1_gain_min | 1.98 at least | 1.982 at tt, no figure at ss_cold and ff_hot | tt | missed |
-| s1_gain_max | 2.02 at most | 2.005 at tt, no figure at ss_cold and ff_hot | tt | missed |
-| gain_error (first stage's own configuration) | 1% at most | 0.88% at tt, no figure at ss_cold and ff_hot | tt | missed |
-| power | 1.5 mW at most | 1.364 mW (1.317 mW from VDD) | tt | met |
+| offset_trimmed | within +-12 mV | +4.25 mV (nine runs: -0.75 to +4.25 mV) | ff_hot sample 2 | met |
+| offset_trimmed_stretch | within +-6 mV | +4.25 mV | ff_hot sample 2 | met (stretch) |
+| offset_pretrim (beside it) | none | -7.25 to +0.25 mV | nine runs | reported |
+| codes_tt | 1 LSB | 1 LSB | tt | met |
+| codes | 1 LSB | 2 LSB (1 at tt and ff_hot) | ss_cold | missed |
+| residue_cm_high | 0.96 V at most | 1.074 V (1.025 to 1.074 V) | ff_hot, input common mode 1.0 V | missed |
+| residue_cm_low | 0.84 V at least | 1.023 V | ss_cold | met |
+| s1_gain_min | 1.98 at least | 1.946 at tt, no figure at ss_cold and ff_hot | tt | missed |
+| s1_gain_max | 2.02 at most | 1.964 at tt, no figure at ss_cold and ff_hot | tt | missed |
+| gain_error (first stage's own configuration) | 1% at most | 2.70% at tt, no figure at ss_cold and ff_hot | tt | missed |
+| power | 1.5 mW at most | 1.478 mW (1.434 mW from VDD) | tt | met |
 | startup | 5 uA at least | 7.30 uA | ss_cold | met |
 | stability | 45 deg at least | 59.6 deg | ff_hot | met |
 | sndr, sndr_20msps, model_agreement | | not built | | open |
@@ -49,24 +49,29 @@ Project rows from the design review, same run:
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| phase_faults_codes | 0 | 21 transfers (8 at ff_hot, 0 at tt) | ss_cold | missed |
-| phase_faults_offset | 0 | 3 transfers (0 in the other eight runs) | ss_cold sample 3 | missed |
-| phase_faults_cm3 | 0 | 13 transfers (3 at ff_hot, 0 at tt) | ss_cold | missed |
-| phase_faults_gain1 | 0 | 21 transfers (18 at ss_cold, 0 at tt) | ff_hot | missed |
-| kick_excess_codes | 0 mV at least | 4.2 mV | tt | met |
-| kick_excess_offset | 0 mV at least | 2.3 mV | ff_hot sample 3 | met |
-| comparator_cm_shift | 10 mV at most | 18.9 mV (11.7 mV at tt) | ff_hot | missed |
+| phase_faults_codes | 0 | 23 transfers (3 at ff_hot, 0 at tt) | ss_cold | missed |
+| phase_faults_offset | 0 | 0 in all nine runs | | met |
+| phase_faults_cm3 | 0 | 13 transfers (0 at tt and ff_hot) | ss_cold | missed |
+| phase_faults_gain1 | 0 | 21 transfers (21 at ff_hot, 0 at tt) | ss_cold | missed |
+| kick_excess_codes | 0 mV at least | -21.3 mV (-12.9 at tt) | ff_hot | missed |
+| kick_excess_offset | 0 mV at least | -16.5 mV | ff_hot sample 2 | missed |
+| kick_turn_codes | 5 ns at most | 6.35 ns (5.10 at tt) | ff_hot | missed |
+| kick_turn_offset | 5 ns at most | 4.67 ns | ss_cold sample 2 | met |
+| comparator_cm_shift | 10 mV at most | 18.9 mV | ff_hot | missed |
 | flash_threshold_error | 40 mV at most | 23.7 mV | ff_hot | met |
-| zcd_residual_offset (stretch) | none | -9.1 to -6.4 mV | tt, three samples | reported |
+| zcd_offset_bound, zcd_fall_overdrive, zcd_threshold_gap, zcd_delay, zcd_az_phase_margin, zcd_az_settling | | -0.88 mV, 2 mV, 4.8 mV, 1.20 ns, 74 deg, 9.6 ns | schematic ZCD | met |
 
-The drawn first stage converts at tt; at the slow and fast corners it still loses transfers. At ss_cold, with
-resistors and capacitors high, the largest transfers do not finish within the 48 ns phase, and at ff_hot the
-ZCD sticks after the kick in transfers with a small output, because after a large overdrive its threshold sits
-10 to 15 mV below X = Y. A faster ZCD, kick path and coarse source, a ready latch and a shorter preset took the
-codes at ss_cold from 4 to 2 LSB and the offset runs' phase faults from 126 to 3 (design failure note "Transfer
-phase too short on the extracted first stage"). Every missed row stands on `signoff/pending` with its reason, and
-the design failure notes give the runs behind each cause. The crossed corners of the specification's ranges are
-recorded in `doc/crossed_corners.rst`.
+Both stages of every ZCD now store their offsets during the auto-zero, and the production trim moves the fine
+current of the first stage's P half alone, as the specification describes. On the extracted first stage the
+offset before trim has 1.72 mV of sigma at tt over 29 of 30 draws of the Monte Carlo (11.83 mV before), every
+trim search of those draws ends inside the range and the trimmed offset lies within +0.05 to +1.15 mV
+(`doc/monte_carlo.rst`, tt only, on the drawing of commit ca4c562). The thirtieth draw faults at zero input.
+The converter still loses transfers on the drawn stage: the ZCD's second stage swings rail to rail under the
+preset's and the kick's overdrive and takes about 3 ns to recover on its drawn wiring, so the coarse overshoot
+nearly equals the kick and a half can stick after the kick (design failure note "ZCD slow to recover from
+overdrive on the drawn wiring"). Every missed row stands on `signoff/pending` with its reason, and the design
+failure notes give the runs behind each cause. The crossed corners of the specification's ranges are recorded in
+`doc/crossed_corners.rst` for the drawing before this change.
 
 ## Set-up and use
 
