@@ -1,14 +1,22 @@
 * zcd residual offset, thresholds after a coarse overshoot, fall overdrive, delays and auto-zero loop
 .param vdd=1.8
 .include ../spice/zcd.spice
+.include ../spice/bias.spice
 
 VDD vdd 0 {vdd}
 VCM vcm_src 0 0.9
 RCM vcm_src vcm 50
 
-* ZCD reference current into the stage's 5/1 diode
-IZCD vdd izcd 10u
+* ZCD reference current from the bias block into the stage's 5/1 diode and its decoupling. The
+* block's current follows its corner (7.7 uA at ss_cold, 13.6 uA at ff_hot), and the ZCD's speed with it.
+XBIAS vdd 0 vrefp vrefn iramp1 iramp2 iramp3 izcd izcd2 izcd3 bias
 XMD izcd izcd 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCRN izcd 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XD1P iramp1 iramp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XD2P iramp2 iramp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XD3P iramp3 iramp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XD2N izcd2 izcd2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD3N izcd3 izcd3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * auto-zero in the first 48 ns of each 100 ns cycle, transfer from 50 ns
 VAZ az_src 0 pulse({vdd} 0 48n 0.1n 0.1n 51.8n 100n)
@@ -67,9 +75,20 @@ CY y 0 320f
 * device under test on its own supply branch
 VDDZ vdd vddz 0
 XZ vddz 0 x y vcm izcd az z zb zcd
-* drawn wiring: ZB to the cascode gate drivers, Z to the edge-counting latches
+* drawn wiring: ZB to the cascode gate drivers, Z to the edge-counting latches, and the inner
+* nodes as extracted from the larger half of the drawn first stage
 CZB zb 0 55f
 CZ z 0 30f
+CWO1A xz.o1a 0 18f
+CWO1B xz.o1b 0 20f
+CWG2A xz.g2a 0 12f
+CWG2B xz.g2b 0 11f
+CWD2A xz.d2a 0 15f
+CWS2 xz.s2 0 18f
+CWT xz.t 0 6f
+CWREF xz.ref 0 20f
+CWT1 xz.tail1 0 27f
+CWT2 xz.tail2 0 26f
 
 * Loop gain of the second stage's auto-zero: a copy held in auto-zero whose own switch from S2 to
 * G2B is opened in the control block and replaced by this copy of it (sized as XSBN) behind a
@@ -81,6 +100,16 @@ CYA ya 0 320f
 XA vdd 0 xa ya vcm izcd vdd za zba zcd
 CZBA zba 0 55f
 CZA za 0 30f
+CAO1A xa.o1a 0 18f
+CAO1B xa.o1b 0 20f
+CAG2A xa.g2a 0 12f
+CAG2B xa.g2b 0 11f
+CAD2A xa.d2a 0 15f
+CAS2 xa.s2 0 18f
+CAT xa.t 0 6f
+CAREF xa.ref 0 20f
+CAT1 xa.tail1 0 27f
+CAT2 xa.tail2 0 26f
 VPRB probe xa.s2 dc 0 ac 1
 IPRB 0 probe dc 0 ac 0
 XSBC probe vdd xa.g2b 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -171,15 +200,17 @@ if zcd_fall_od_mv > 0
   print zcd_fall_od_mv
 end
 
-* auto-zero settling: G2A - G2B against the operating point, which is the settled auto-zero state.
-* The error at the end of each later auto-zero is kept, and the time from the start of the phase
-* after which it stays under 10 uV.
+* auto-zero settling: G2A - G2B against its value at the end of the last auto-zero, which is the
+* periodic steady state. The operating point is not, because the bias block's ZCD current moves a
+* little once the ZCD switches. The error at the end of each earlier auto-zero is kept, and the time
+* from the start of the phase after which it stays under 10 uV.
 let stored = v(xz.g2a) - v(xz.g2b)
-let azerr = abs(stored - stored[0])
+meas tran azfinal find stored at=1547.9n
+let azerr = abs(stored - azfinal)
 let worst = 0
 let slowest = 0
 let k = 1
-while k < 16
+while k < 15
   let tstart = k*100n
   let tend = tstart + 47.9n
   meas tran azend find azerr at=$&tend

@@ -95,10 +95,11 @@ Wake-up
 
 The converter needs a few cycles after the supply comes up before its codes are right. ``benches/wakeup.sp``
 ramps the supply from 0 V through the package RC (about 20 ns to 99%) with PH1 and PH2 running and a DC input at
-the centre of code 40, and counts the samples before the first right code that stays right. It gave 1, 3 and 1
-samples at tt, ss_cold and ff_hot on the circuits of commit 06cc5f2 (extracted first stage), and 1 and 2 at tt
-and ss_cold with the stored ZCD on a drawing between commits 3ac8a42 and b05c933. Conversions after the third
-sample are therefore settled at every corner measured.
+the centre of code 40, and counts the samples before the first right code that stays right. On the final drawing
+of the first stage (``signoff sim sweeps/wakeup.toml wakeup --corner tt,ss_cold,ff_hot`` on a clean clone of commit
+65134c1, whose circuits and drawing are those of commit b05c933) it gave 1, 3 and 1 samples at tt, ss_cold and
+ff_hot, as on the circuits of commit 06cc5f2. Conversions from the fourth sample on are therefore settled at every
+corner, and ``make demo`` (tt) starts its inputs at the third.
 
 Performance
 -----------
@@ -153,8 +154,9 @@ passives low). Offset rows carry three mismatch samples at each corner.
      - met
 
 The offset figures hold with the trim's codes between 0000 and 1000 at the held corners (ff_hot sample 2 ended
-at 0000, -7.25 mV before trim). The first stage's own Monte Carlo (``doc/monte_carlo.rst``, tt, 30 draws) gives
-1.72 mV of sigma before trim over 29 draws and +0.05 to +1.15 mV after it; one draw faults at zero input. The
+at 0000, -7.25 mV before trim). The first stage's own Monte Carlo (``doc/monte_carlo.rst``, 30 draws at each of tt,
+ss_cold and ff_hot, extracted stage) gives 1.88 to 2.24 mV of sigma before trim, and -1.81 to +2.58 mV after the
+code found at 1.8 V and 27 C is held at the corner, with codes 0001 to 1011. The
 slow recovery of the ZCD's second stage on its drawn wiring sets the common-mode and gain misses and the phase
 faults (design failure note "ZCD slow to recover from overdrive on the drawn wiring"). Power excludes the
 correction logic, which draws nothing in d_cosim. Its share is to be added from the routed logic.

@@ -60,11 +60,17 @@ ZB and its 32 fF of drawn wiring, and the Z inverter after it. The small inverte
 small, which had given about 8 mV of apparent hysteresis when the inverter drove ZB directly, and it removes ZB's
 load from the loop delay (design failure note "Second-stage offset storage alone left the falling edge stuck").
 
-``benches/zcd_offset.sp`` runs the ZCD alone on the schematic with X and Y behind 50 ohm and 320 fF and ZB and Z
-loaded as drawn. It gives the offset left after the auto-zero, the rising and falling thresholds after a 65 mV
-coarse overshoot, the smallest overdrive after a kick step for which Z falls within 5 ns, the delay from X
-crossing Y to ZB falling on a 26 mV/ns ramp, the settling of the auto-zero loop within its phase, and the loop's
-phase margin from a Tian probe on a copy held in auto-zero. Project rows hold each of these at every corner.
+``benches/zcd_offset.sp`` runs the ZCD alone on the schematic with X and Y behind 50 ohm and 320 fF, every
+inner node and ZB and Z loaded with the drawn stage's extracted wiring, and its current taken from the bias
+block. It gives the offset left after the auto-zero, the rising and falling thresholds after a 65 mV coarse
+overshoot, the smallest overdrive after a kick step for which Z falls within 5 ns, the delay from X crossing Y to
+ZB falling on a 26 mV/ns ramp, the settling of the auto-zero loop within its phase, and the loop's phase margin
+from a Tian probe on a copy held in auto-zero. Project rows hold each of these at every corner. With the wiring,
+the delay rows are missed: the drawn ZCD takes 2.2 to 3.0 ns where the bare schematic took 1.1 to 1.2 ns, because
+the second stage slews S2 and D2A from the rail after each overdrive (design failure note "ZCD slow to recover
+from overdrive on the drawn wiring"). ``benches/zcd_transfer.sp`` replays the largest transfer at ss_cold with
+fixed times and prints the delay of the coarse edge, of the fall after the kick and of the fine edge, for the
+phase budget.
 
 Trim and offset
 ---------------

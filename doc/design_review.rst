@@ -310,10 +310,13 @@ fix taken and the run that now covers it.
        on the drawing of commit b05c933, with S2 at 18 fF: no fault, overshoot 76.9 mV against an 81.3 mV
        kick).
      - serious
-     - Open (design failure note "ZCD slow to recover from overdrive on the drawn wiring", three attempts). The
-       ZCD bench does not carry the drawn wiring of its inner nodes, so its delay rows speak for the schematic
-       only.
-     - ``gain1``, ``codes``, ``cm3`` and the phase-fault rows, on the pending list.
+     - Open (design failure note "ZCD slow to recover from overdrive on the drawn wiring", four attempts). The
+       ZCD bench now carries the extracted wiring of every inner node and takes its current from the bias
+       block, so its delay rows speak for the drawn ZCD, and they are missed (2.2 to 3.0 ns against 1.3 ns).
+       No change of sizes at equal power gained more than a few percent, so the transfer phase is to be
+       budgeted around it.
+     - ``zcd_offset`` and ``zcd_transfer``; ``gain1``, ``codes``, ``cm3`` and the phase-fault rows, on the
+       pending list.
 
 Findings on the drawn stage
 ---------------------------
@@ -329,14 +332,17 @@ Findings on the drawn stage
      - Both ZCD stages store their offsets (ZCD offset storage, design notes).
      - ``signoff sim signoff/vinca.toml zcd_offset`` at tt, ss_cold and ff_hot (schematic ZCD, three draws):
        the residual offset at X is within -1.04 to +0.38 mV on commit 3ac8a42's ZCD. ``make monte-carlo``
-       (Monte Carlo page of the first stage, extracted stage 1): at tt the pre-trim offset of the 29 draws
-       whose transfers do not fault has 1.72 mV of sigma (-3.53 to +3.89 mV), against 11.83 mV on the stage of
-       commit 06cc5f2 (``signoff sim sweeps/monte_carlo.toml s1_offset --corner tt --samples 30 --seed 7`` at
-       that commit's circuits and drawing, run before the ZCD was changed).
+       (Monte Carlo page of the first stage, extracted stage 1, final drawing): over 30 draws the pre-trim
+       offset has 1.88, 2.24 and 1.98 mV of sigma at tt, ss_cold and ff_hot, against 11.83 mV at tt on the
+       stage of commit 06cc5f2 (``signoff sim sweeps/monte_carlo.toml s1_offset --corner tt --samples 30
+       --seed 7`` at that commit's circuits and drawing, run before the ZCD was changed).
    * - D2
      - The trim moves I2 of the P half alone, on the legs it had.
-     - Monte Carlo page: at tt 29 of 30 draws end at +0.05 to +1.15 mV after the trim, with codes 0010 to
-       1110; the one draw whose transfers fault at zero input (O10) ends at 1111 and +28.9 mV.
+     - Monte Carlo page (``make monte-carlo`` on a clean clone of commit 65134c1, whose circuits and drawing are
+       those of commit b05c933): all 90 draws end within -1.81 to +2.58 mV after the code found at 1.8 V and
+       27 C is held at the corner, with codes 0001 to 1011, so no search ends at 0000 or 1111. The step is
+       0.54 to 1.22 mV a code. On the drawing of commit 3ac8a42 one draw at tt faulted at zero input and
+       ended at 1111 and +28.9 mV; on the final drawing it ends at code 0100 and +0.39 mV at tt.
    * - D4
      - The kick-margin rows subtract the ZCD's fall bound (zcd_fall_overdrive, 5 mV) from the overdrive after
        the kick, and kick_turn rows hold the time from KICK to Z falling.
@@ -348,9 +354,9 @@ Findings on the drawn stage
    * - D12
      - The wake-up is measured (samples before the first right code that stays right, input at the centre of
        code 40): ``signoff sim sweeps/wakeup.toml wakeup --corner tt,ss_cold,ff_hot`` gave 1, 3 and 1 on
-       commit 06cc5f2's circuits, and 1 and 2 at tt and ss_cold with the stored ZCD on a drawing between
-       commits 3ac8a42 and b05c933 (its ff_hot run was stopped before the end). ``make demo`` starts its
-       inputs at sample 2, after the wake-up at tt. The demo's low codes are not a
+       commit 06cc5f2's circuits, and 1, 3 and 1 again on the final drawing (a clean clone of commit 65134c1,
+       whose circuits and drawing are those of commit b05c933). ``make demo`` starts its inputs at sample 2,
+       after the wake-up at tt. The demo's low codes are not a
        wake-up effect: the same bench with its input at the centre of code 8 read 7 in every one of its twelve
        samples at tt on commit 06cc5f2, so it is a steady error of one LSB at that input with the trim at 1000.
      - ``benches/wakeup.sp``; ``make demo``.

@@ -1,44 +1,41 @@
 ZCD slow to recover from overdrive on the drawn wiring (open)
 =============================================================
 
-Symptom: with both ZCD stages stored, the extracted first stage loses transfers at tt that the schematic
-makes cleanly. ``signoff sim signoff/vinca.toml gain1 --corner tt`` on commit 3ac8a42 counted 21 phase faults:
-in every full-scale transfer the half whose output ends low made one ZCD edge, so the gain was withheld. The
-schematic gives no fault at any corner (``--schematic``, same commit's circuit). Waveforms of the same deck
-(a copy run in ngspice with the ZCD's nodes saved, transfer 0, N half) show:
+Symptom: with both ZCD stages stored, the extracted first stage loses transfers that the schematic makes
+cleanly. ``signoff sim signoff/vinca.toml gain1 --corner tt`` on commit 3ac8a42 counted 21 phase faults, and in
+the sign-off run of commit b05c933 gain1 lost 21 transfers at ss_cold and at ff_hot. At tt the half whose output
+ends low sticks after the kick. At ss_cold (hand run of that run's gain1 deck with the ZCD's nodes saved) no half
+sticks. The largest transfer runs out of its phase instead: preset 7.8 ns, coarse ramp 16 ns, ZCD 4.0 ns after the
+crossing, 4.0 ns from the kick to Z falling, fine ramp 11.3 ns at 2.8 mV/ns, and the second edge after 48 ns.
 
-- X crosses Y 7.2 ns into the phase and Z rises 3.0 ns later, because S2 has to come down from 1.78 V, where
-  the preset's overdrive left it, to the trip at about 0.96 V, and it carries 23 fF of wiring (D2A 17 fF);
-- the coarse overshoot reaches 80 mV against a 78 mV kick, so X - Y goes to only -14 mV after the kick, and X,
-  still rising, crosses Y again before the ZCD, now saturated the other way (S2 at 0.24 V), has turned;
-- Z therefore never falls, the fine ramp never starts, and the output ends where the coarse ramp left it.
-
-The residue common mode rises for the same reason: the fine edge comes about 4 ns after X crosses Y, so X ends
-up to 19 mV above Y and stage 3's output about 75 mV above VCM.
-
-Cause: the second stage's output swings from rail to rail under the preset's and the kick's overdrive, and its
-recovery is a slew of S2 and D2A through the drawn wiring. The ZCD bench gives 1.1 to 1.2 ns on the schematic
-because it carries no wiring on those nodes; with 16 fF on each inner node (a bench copy) it gives 2.3 to 2.5 ns.
-The balancing of G2A and G2B in the layout (design failure note "Systematic offset from the ZCD's floating
-gates") raised S2 from 17.5 to 23.3 fF. The old ZCD had the same recovery but fired 5 to 13 mV early because of
-its threshold offset, which hid part of it.
+Cause: the ZCD's second stage swings from rail to rail under the preset's and the kick's overdrive and recovers by
+slewing S2 (18 fF of wiring) and D2A (15 fF). At ss_cold the bias block also gives the ZCD 7.7 uA instead of 10,
+because its constant-gm current falls with the resistors high. The old ZCD had the same recovery but fired 5 to
+13 mV early because of its offset, which hid part of it. ``benches/zcd_offset.sp`` now carries the extracted
+wiring of every inner node and takes its current from the bias block. ``signoff sim signoff/vinca.toml
+zcd_offset`` then gives 2.2 to 3.0 ns from the crossing to ZB over the three corners, against 1.1 to 1.2 ns
+without the wiring. ``benches/zcd_transfer.sp`` replays the ss_cold transfer above with fixed times and gives the
+coarse edge, the fall after the kick and the fine edge: 2.8, 3.1 and 3.7 ns at tt, 3.5, 3.8 and 4.7 ns at
+ss_cold, 2.4, 2.7 and 3.2 ns at ff_hot (``signoff sim signoff/vinca.toml zcd_transfer`` at each corner).
 
 Attempts:
 
-1. The first version of the storage (design failure note "Second-stage offset storage alone left the falling
-   edge stuck"), with the inverter on ZB: 2.4 to 2.8 ns on the review decks.
+1. The first version of the storage, with the inverter on ZB: 2.4 to 2.8 ns on the review decks.
 2. Threshold inverter into a buffer, smaller second stage (4/0.18, mirror 1.5/0.35): 1.1 to 1.2 ns on the
-   schematic, 3.0 ns on the extracted stage of commit 3ac8a42 (above).
-3. lvt clamps from S2 to VCM (a 0.42/0.35 PMOS and a 0.42/0.15 NMOS, gates on VCM) added to a copy of the
-   extracted netlist: S2's peak fell from 1.78 to 1.67 V, the coarse delay stayed at 3.0 ns and the low half
-   still made one edge (hand run of the gain1 deck, 400 ns).
+   schematic without wiring, 3.0 ns on the extracted stage of commit 3ac8a42.
+3. lvt clamps from S2 to VCM on a copy of the extracted netlist: S2's peak fell from 1.78 to 1.67 V, the coarse
+   delay stayed at 3.0 ns.
+4. Variants of the ZCD on a hand copy of ``benches/zcd_transfer.sp`` with an ideal ZCD current set to the
+   bias block's (7.7, 9.8 and 13.6 uA). The present circuit gave 3.1, 3.4 and 4.1 ns at ss_cold there. An lvt
+   NMOS clamp from S2 to T cut the coarse and fine edges by 18 and 12% but drew 9 uA more a ZCD, which the six
+   ZCDs cannot take under the 1.5 mW power row (1.478 mW). Shorter threshold inverters gained 4 to 7% for 3 uA.
+   Moving 4 uA from either tail to the inverters gained nothing. A resistive S2 load lowered the auto-zero loop
+   gain to 7 to 12 dB and left 2 to 10 mV of offset.
 
-Where it stands: the drawing of commit b05c933 keeps S2 at 18 fF and the kick clear of the array's straps, and
-``signoff sim signoff/vinca.toml gain1 --corner tt`` on its tree gives no phase fault, a coarse overshoot of
-76.9 mV against an 81.3 mV kick and a gain of 1.946 to 1.964 (2.7%, against the 1% row). The margin is a few
-millivolts, and the sign-off run gives the other corners.
+Where the time goes at ss_cold: 0.5 to 0.8 ns in the first stage, 1.5 to 2.1 ns while S2 slews to the trip, 0.6
+to 0.9 ns in the threshold inverter and 0.3 to 0.5 ns in the buffers. No change of sizes at equal power shortens
+that by more than a few percent.
 
-Fix: open. The second stage needs a swing limit close to its trip (a clamp referenced to the trip copy, or a
-lower-gain load) or more current into its drawn capacitance, and the ZCD bench must carry the drawn wiring of
-its inner nodes so that its delay rows speak for the drawn stage. The kick and coarse overshoot are then set as
-one budget of the transfer phase.
+Fix: open. The transfer phase has to be budgeted around a ZCD of about 3 ns at ss_cold: a kick sized against
+the coarse overshoot at each corner, a fine source that keeps its slope at ss_cold, a preset that ends on its
+condition, and a compact drawing with less wiring on S2 and D2A. The misses stand on signoff/pending.

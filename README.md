@@ -63,9 +63,10 @@ Project rows from the design review, same run:
 
 Both stages of every ZCD now store their offsets during the auto-zero, and the production trim moves the fine
 current of the first stage's P half alone, as the specification describes. On the extracted first stage the
-offset before trim has 1.72 mV of sigma at tt over 29 of 30 draws of the Monte Carlo (11.83 mV before), every
-trim search of those draws ends inside the range and the trimmed offset lies within +0.05 to +1.15 mV
-(`doc/monte_carlo.rst`, tt only, on the drawing of commit ca4c562). The thirtieth draw faults at zero input.
+offset before trim has 1.88 to 2.24 mV of sigma over 30 draws of the Monte Carlo at each of tt, ss_cold and
+ff_hot (11.83 mV at tt before), every trim search ends inside the range (codes 0001 to 1011), and with the code
+found at 1.8 V and 27 C held at the corner the offset lies within -1.81 to +2.58 mV (`doc/monte_carlo.rst`, on
+the drawing of commit b05c933).
 The converter still loses transfers on the drawn stage: the ZCD's second stage swings rail to rail under the
 preset's and the kick's overdrive and takes about 3 ns to recover on its drawn wiring, so the coarse overshoot
 nearly equals the kick and a half can stick after the kick (design failure note "ZCD slow to recover from
@@ -94,8 +95,8 @@ Outside CI:
 
 | command | what it does |
 |---|---|
-| `make monte-carlo` | the first stage's offset bench (`benches/s1_offset.sp`, extracted stage 1 loaded by stage 2) on 30 mismatch draws at tt, ss_cold and ff_hot, with the production trim search at 1.8 V and 27 C and the code held at the corner; writes `doc/monte_carlo.rst` (about 25 minutes on 8 cores) |
-| `signoff sim sweeps/wakeup.toml wakeup --corner tt,ss_cold,ff_hot` | cycles from the supply ramp to the first right code |
+| `make monte-carlo` | the first stage's offset bench (`benches/s1_offset.sp`, extracted stage 1 loaded by stage 2) on 30 mismatch draws at tt, ss_cold and ff_hot, with the production trim search at 1.8 V and 27 C and the code held at the corner; writes `doc/monte_carlo.rst` (18,300 s of CPU, about 40 minutes on 8 idle cores) |
+| `signoff sim sweeps/wakeup.toml wakeup --corner tt,ss_cold,ff_hot` | samples from the supply ramp to the first right code that stays right: 1, 3 and 1 at tt, ss_cold and ff_hot on the drawing of commit b05c933 |
 | `signoff sim sweeps/crossed.toml BENCH --corner C` | one bench at a crossed corner (`doc/crossed_corners.rst`) |
 
 ## Benches
@@ -111,7 +112,8 @@ Outside CI:
 | stability | deck `benches/stability.sp` | phase_margin_deg of the ramp-reference loop |
 | strongarm_cm | deck `benches/strongarm_cm.sp` | thr_shift_mv over input common mode |
 | flash_thr | deck `benches/flash_thr.sp` | thr_err_max_mv |
-| zcd_offset | deck `benches/zcd_offset.sp` | zcd_offset_mv, zcd_rise_mv, zcd_fall_mv, zcd_gap_mv, zcd_fall_od_mv, zcd_delay_ns, zcd_fall_delay_ns, zcd_az_pm_deg, zcd_az_settle_ns (schematic ZCD) |
+| zcd_offset | deck `benches/zcd_offset.sp` | zcd_offset_mv, zcd_rise_mv, zcd_fall_mv, zcd_gap_mv, zcd_fall_od_mv, zcd_delay_ns, zcd_fall_delay_ns, zcd_az_pm_deg, zcd_az_settle_ns (schematic ZCD with the drawn wiring, fed by the bias block) |
+| zcd_transfer | deck `benches/zcd_transfer.sp` | zcd_coarse_ns, zcd_kick_fall_ns, zcd_fine_ns, zcd_transfer_idd_ua in the largest transfer at ss_cold, no row |
 | s1_offset | deck `benches/s1_offset.sp`, in `sweeps/monte_carlo.toml` | pretrim_mv, step_mv, pretrim_trim_point_mv, trim_code, trimmed_mv, phase_faults |
 | wakeup | deck `benches/wakeup.sp`, in `sweeps/wakeup.toml` | wake_cycles |
 | demo | deck `benches/demo.sp` | code_k and ideal_k, no row |
