@@ -199,6 +199,13 @@ class Converter:
         _, results, checks, simulated = message
         self.checks.add(*checks)
         self.simulated += simulated
+
+        # this transient's share, for the run log
+        faults, overshoots, kicks, overdrives, turns, transfers = checks
+        print(f"transient {self.runs} at {vdd:g} V and {temp:g} C: {simulated / PERIOD:.2f} cycles, {transfers} transfers, "
+              f"{faults} phase faults, overshoot {max(overshoots, default=0) * 1e3:.4f} mV, "
+              f"kick {min(kicks, default=0) * 1e3:.4f} mV, overdrive {min(overdrives, default=0) * 1e3:.4f} mV, "
+              f"turn {max(turns, default=0) * 1e9:.4f} ns", flush=True)
         return results
 
     def figures(self):
