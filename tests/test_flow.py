@@ -63,6 +63,11 @@ def test_offset_on_the_standin(root, tmp_path, vdd, temp, cycles):
         assert figures[name] == pytest.approx(value, abs=0.3), name
     assert figures["cycles"] == cycles
     assert len(done.stdout.strip().split("\n")) == len(figures)
+    notes = re.findall(r"(?m)^transient \d+ at .*: (\S+) cycles, (\d+) transfers, (\d+) phase faults",
+                       (tmp_path / "run" / "stdout.log").read_text())
+    assert len(notes) == (1 if vdd == 1.8 else 2)
+    assert sum(float(note[0]) for note in notes) == pytest.approx(cycles, abs=0.5)
+    assert sum(int(note[2]) for note in notes) == figures["phase_faults"]
 
 
 @pytest.mark.parametrize("vdd, temp", [(1.8, 27), (1.98, 125)])
