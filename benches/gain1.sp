@@ -205,7 +205,8 @@ while k < cycles
     end
   end
 
-  * a transfer with a phase fault has no residue; cycle 0 starts the load and is not judged
+  * a transfer with a phase fault has no residue; cycle 0 starts the load, so its faults are not counted,
+  * but its overshoot and kick enter the worst cases
   let res[k] = out_p - out_n
   let found[k] = (mean(atend)*length(atend) gt 0.5) and (bad lt 0.5)
   if (bad > 0.5) and (k > 0.5)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .converter import PERIOD, PROBES, STAGES, Checks, BenchError, pipeline_checks, print_figures, probe_name
+from .converter import PERIOD, PROBES, STAGES, WARMUP, Checks, BenchError, pipeline_checks, print_figures, probe_name
 from .waves import WaveformError
 
 PROBE_FILE = "phase_probes.txt"
@@ -52,7 +52,7 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = check(folder / PROBE_FILE, vdd, 2 * PERIOD)
+        figures = check(folder / PROBE_FILE, vdd, WARMUP * PERIOD)
     except (KeyError, ValueError, BenchError, WaveformError) as error:
         print(f"transfer checks failed: {error}", file=sys.stderr)
         return 1
