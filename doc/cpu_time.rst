@@ -150,10 +150,8 @@ alone on the 8-core machine, under ``/usr/bin/time``: 37.6 minutes of wall time 
 and system, the layout, 138 unit tests and both configurations), about 265 core-minutes. That is more than the
 226 core-minutes of commit 06cc5f2 measured the same way, and more than the 180 that a two-core machine gives CI.
 The offset runs took 931 s each at tt (29 cycles) and the first stage's own configuration 226 s of wall time for
-its three gain1 runs. Each ZCD has 26 transistors against 16 before, and the cost was not split further. The levers that change no figure were not taken in this run: the trim search's idle slots
-(at most one or two of its twelve cycles, since a step of three trials waits three cycles for its codes) and
-the spare cycles of cm3 and gain1 (one warm-up cycle each, which must first be shown to change no figure at
-every corner). The run before it:
+its three gain1 runs. Each ZCD has 26 transistors against 16 before, and the cost was not split further. The levers thought to change no figure were not in this run, and the runs below showed that each of
+them does change figures. The run before it:
 
 ``.ci/run`` on a clean clone of commit 5637aa3 (faster ZCD and kick path, ready latch, 10 more transistors a half),
 on 8 cores, under ``/usr/bin/time``: 77 minutes of wall time and 30,484 s of CPU time (user and system), about 508
@@ -169,6 +167,27 @@ minutes, so this run fits an 8-core machine only. The projection below was made 
 in the benches. The offset runs at tt took 1,601 to 1,763 s here against 1,249 s for the schematic run above, so
 the extracted netlist adds to a cycle, but that run and this one shared the machine differently, and the share
 of each was not measured apart.
+
+Levers that were tried
+----------------------
+
+Two levers were expected to save cycles without moving a figure. Both were run before and after on commit
+65134c1 (``signoff sim signoff/vinca.toml BENCH --corner C``, offset with ``--samples 0``), and both moved
+figures, so neither was taken.
+
+- Trim search. Each step puts three trial codes into the pipeline and waits for all three codes. Sending the
+  trials highest first and ending a step at the first trial that reads below 32 gives the same code for the
+  same readings and cut the trim transient from 12 to 10 cycles (offset at tt 29 to 26 cycles, 1,044 to 890 s;
+  at ss_cold and ff_hot 36 to 34 cycles). But the converter remembers the previous residue, and at the nominal
+  draw the reading at code 1000 and zero input lies on the 31/32 boundary: it read 31 after the trial at 0100
+  and 32 after the trial at 1100. The trim code moved from 1000 to 0111 at all three corners and the pre-trim
+  offset at tt from +0.25 to -1.75 mV.
+- Warm-up cycles. Without its first cycle, gain1 at tt found 11 of its 12 slopes and withheld the gain, because
+  that cycle is the precursor of the first counted transfer. Without its first cycle, cm3 at tt (input common
+  mode 0.8 V) moved cm_max_v from 1.05081 to 1.05054 V and every input's common mode by up to 0.2 mV.
+
+The same unchanged offset run at tt took 1,044 and 840 s of CPU on the shared machine, so single runs differ by
+about 20% with the load, and only whole runs alone on the machine are compared below.
 
 Projected total
 ---------------
