@@ -4,7 +4,7 @@ import multiprocessing
 import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import waves
@@ -129,22 +129,8 @@ def assemble(root, header, netlist, folder, bench=BENCH):
     return "\n".join(["* vinca converter", header, netlist, text, *parameters, ".end"])
 
 
-@dataclass
-class Checks:
-    transfers: int = 0
-    phase_faults: int = 0
-    overshoots: list = field(default_factory=list)
-    kicks: list = field(default_factory=list)
-    overdrives: list = field(default_factory=list)
-    turns: list = field(default_factory=list)
-
-    def add(self, faults, overshoots, kicks, overdrives, turns, transfers):
-        self.transfers += transfers
-        self.phase_faults += faults
-        self.overshoots += overshoots
-        self.kicks += kicks
-        self.overdrives += overdrives
-        self.turns += turns
+class Checks(waves.Transfers):
+    """Transfer checks of a whole run, and the figures drawn from them."""
 
     def figures(self):
         if not self.transfers:
@@ -155,7 +141,7 @@ class Checks:
         # K must exceed the coarse overshoot at X by 25%, and the overdrive after the kick must pass the
         # ZCD's falling threshold, so the smaller of the two excesses is >= 0
         excess = min(kick - KICK_MARGIN * overshoot, overdrive - FALL_THRESHOLD_BOUND)
-        return {"phase_faults": self.phase_faults, "os_coarse_mv": overshoot * 1e3, "kick_mv": kick * 1e3,
+        return {"phase_faults": self.faults, "os_coarse_mv": overshoot * 1e3, "kick_mv": kick * 1e3,
                 "kick_od_mv": overdrive * 1e3, "kick_excess_mv": excess * 1e3, "kick_turn_ns": max(self.turns) * 1e9}
 
 
@@ -197,15 +183,16 @@ class Converter:
             raise {"SimulationError": SimulationError, "SearchError": SearchError,
                    "WaveformError": waves.WaveformError}.get(message[1], BenchError)(message[2])
         _, results, checks, simulated = message
-        self.checks.add(*checks)
+        self.checks += checks
         self.simulated += simulated
 
         # this transient's share, for the run log
-        faults, overshoots, kicks, overdrives, turns, transfers = checks
-        print(f"transient {self.runs} at {vdd:g} V and {temp:g} C: {simulated / PERIOD:.2f} cycles, {transfers} transfers, "
-              f"{faults} phase faults, overshoot {max(overshoots, default=0) * 1e3:.4f} mV, "
-              f"kick {min(kicks, default=0) * 1e3:.4f} mV, overdrive {min(overdrives, default=0) * 1e3:.4f} mV, "
-              f"turn {max(turns, default=0) * 1e9:.4f} ns", flush=True)
+        print(f"transient {self.runs} at {vdd:g} V and {temp:g} C: {simulated / PERIOD:.2f} cycles, "
+              f"{checks.transfers} transfers, {checks.faults} phase faults, "
+              f"overshoot {max(checks.overshoots, default=0) * 1e3:.4f} mV, "
+              f"kick {min(checks.kicks, default=0) * 1e3:.4f} mV, "
+              f"overdrive {min(checks.overdrives, default=0) * 1e3:.4f} mV, "
+              f"turn {max(checks.turns, default=0) * 1e9:.4f} ns", flush=True)
         return results
 
     def figures(self):
@@ -308,24 +295,17 @@ def pipeline_checks(time, vector, vdd, first):
     """Transfer checks of both halves of every stage, over the transfers that start at first or later.
 
     vector(name) gives the waveform of a probe such as xadc.xs1.xmdac.zp on the same time points.
-    Returns (faults, overshoots, kicks, overdrives, turns, transfers).
     """
     end_time = time[-1]
-    faults, overshoots, kicks, overdrives, turns, transfers = 0, [], [], [], [], 0
+    found = waves.Transfers()
     for stage, phase in STAGES.items():
         starts = [PHASE_RISE[phase] + k * PERIOD for k in range(int(end_time / PERIOD) + 1)]
         windows = [(start, start + HIGH_TIME) for start in starts
                    if start >= first and start + HIGH_TIME + 1e-9 <= end_time]
         for side in "pn":
             half = {probe: vector(probe_name(stage, probe, side)) for probe in PROBES}
-            result = waves.transfer_checks(time, half, windows, vdd)
-            faults += result[0]
-            overshoots += result[1]
-            kicks += result[2]
-            overdrives += result[3]
-            turns += result[4]
-            transfers += len(windows)
-    return faults, overshoots, kicks, overdrives, turns, transfers
+            found += waves.transfer_checks(time, half, windows, vdd)
+    return found
 
 
 def print_figures(figures, stream=None):

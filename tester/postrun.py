@@ -44,7 +44,7 @@ def check(path, vdd, first):
         return columns[name]
 
     checks = Checks()
-    checks.add(*pipeline_checks(time, vector, vdd, first))
+    checks += pipeline_checks(time, vector, vdd, first)
     return checks.figures()
 
 

@@ -1,10 +1,33 @@
 """Edges, levels and per-transfer checks on sampled waveforms."""
 
+from dataclasses import dataclass, field
+
 import numpy as np
 
 
 class WaveformError(ValueError):
     pass
+
+
+@dataclass
+class Transfers:
+    """Transfers checked, the faulty ones among them, and one figure of each kind for every sound one."""
+
+    transfers: int = 0
+    faults: int = 0
+    overshoots: list = field(default_factory=list)
+    kicks: list = field(default_factory=list)
+    overdrives: list = field(default_factory=list)
+    turns: list = field(default_factory=list)
+
+    def __iadd__(self, other):
+        self.transfers += other.transfers
+        self.faults += other.faults
+        self.overshoots += other.overshoots
+        self.kicks += other.kicks
+        self.overdrives += other.overdrives
+        self.turns += other.turns
+        return self
 
 
 def _checked(time, values):
@@ -84,7 +107,7 @@ def transfer_checks(time, half, windows, vdd, settle=1e-9, margin=1e-9):
     point inside the edge would hide part of the kick. The overdrive is the smallest Y - X from then until
     Z falls, since X can still be rising while the ZCD turns round, and the turn is the time from KICK's
     rising edge to that fall, which the fine ramp waits for.
-    Returns (faults, overshoots, kicks, overdrives, turns) with one of each per sound transfer.
+    Returns the Transfers of these windows.
     """
     missing = {"x", "y", "z", "en2", "kick"} - set(half)
     if missing:
@@ -94,31 +117,31 @@ def transfer_checks(time, half, windows, vdd, settle=1e-9, margin=1e-9):
     kick_rising, _ = edges(time, half["kick"], 0.3 * vdd, 0.7 * vdd)
     kick_values = np.asarray(half["kick"], dtype=float)
     gap = np.asarray(half["y"], dtype=float) - np.asarray(half["x"], dtype=float)
-    faults, overshoots, kicks, overdrives, turns = 0, [], [], [], []
+    found = Transfers(transfers=len(windows))
     for start, end in windows:
         z_count = sum(start <= t < end for t in z_rising)
         kick_times = [t for t in kick_rising if start <= t < end]
         en2_late = value_at(time, half["en2"], end - margin) > vdd / 2
         if z_count != 2 or en2_late or len(kick_times) != 1:
-            faults += 1
+            found.faults += 1
             continue
         edge = int(np.searchsorted(time, kick_times[0]))
         below = np.nonzero(kick_values[:edge] <= quiet)[0]
         above = edge + np.nonzero(kick_values[edge:] >= high)[0]
         if len(below) == 0 or len(above) == 0:
-            faults += 1
+            found.faults += 1
             continue
         before = float(time[below[-1]])
         after = _crossing(time, kick_values, above[0] - 1, high) + settle
         first_rise = min(t for t in z_rising if start <= t < end)
         falls = [t for t in z_falling if first_rise < t < end]
         if not falls:
-            faults += 1
+            found.faults += 1
             continue
-        overshoots.append(value_at(time, half["x"], before) - value_at(time, half["y"], before))
-        kicks.append(value_at(time, half["y"], after) - value_at(time, half["y"], before))
+        found.overshoots.append(value_at(time, half["x"], before) - value_at(time, half["y"], before))
+        found.kicks.append(value_at(time, half["y"], after) - value_at(time, half["y"], before))
         turned = max(after, falls[0])
         inside = gap[(time > after) & (time < turned)]
-        overdrives.append(min([value_at(time, gap, after), value_at(time, gap, turned), *inside]))
-        turns.append(falls[0] - kick_times[0])
-    return faults, overshoots, kicks, overdrives, turns
+        found.overdrives.append(min([value_at(time, gap, after), value_at(time, gap, turned), *inside]))
+        found.turns.append(falls[0] - kick_times[0])
+    return found

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from tester.converter import BenchError, Checks, Conditions, assemble, check_conditions, start_lines
+from tester.waves import Transfers
 
 CASE = Path(__file__).parent / "cases" / "deck"
 HEADER = ".option seed=3\n.temp -40\n.param vdd=1.62\n"
@@ -53,9 +54,9 @@ def test_assemble_refuses_a_header_without_parameters(tmp_path):
 def test_checks_take_the_largest_overshoot_and_the_smallest_kick_and_overdrive():
     for order in (1, -1):
         checks = Checks()
-        checks.add(1, [0.030, 0.045][::order], [0.072, 0.064][::order], [0.031, 0.022][::order],
-                   [2.1e-9, 4.4e-9][::order], 6)
-        checks.add(2, [0.041], [0.080], [0.036], [3.0e-9], 6)
+        checks += Transfers(6, 1, [0.030, 0.045][::order], [0.072, 0.064][::order], [0.031, 0.022][::order],
+                            [2.1e-9, 4.4e-9][::order])
+        checks += Transfers(6, 2, [0.041], [0.080], [0.036], [3.0e-9])
         figures = checks.figures()
         assert figures["phase_faults"] == 3
         assert figures["os_coarse_mv"] == pytest.approx(45)
@@ -67,7 +68,7 @@ def test_checks_take_the_largest_overshoot_and_the_smallest_kick_and_overdrive()
 @pytest.mark.parametrize("overdrive, excess", [(0.040, 64 - 1.25 * 45), (0.006, 6 - 5), (-0.003, -3 - 5)])
 def test_kick_excess_is_the_smaller_of_kick_margin_and_overdrive_past_the_threshold(overdrive, excess):
     checks = Checks()
-    checks.add(0, [0.045], [0.064], [overdrive], [1e-9], 2)
+    checks += Transfers(2, 0, [0.045], [0.064], [overdrive], [1e-9])
     assert checks.figures()["kick_excess_mv"] == pytest.approx(excess)
 
 
@@ -75,7 +76,7 @@ def test_checks_without_a_sound_transfer_fail():
     with pytest.raises(BenchError):
         Checks().figures()
     checks = Checks()
-    checks.add(6, [], [], [], [], 6)
+    checks += Transfers(6, 6)
     with pytest.raises(BenchError):
         checks.figures()
 

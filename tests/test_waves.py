@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tester.waves import WaveformError, edges, read_word, transfer_checks, value_at
+from tester.waves import Transfers, WaveformError, edges, read_word, transfer_checks, value_at
 
 VDD = 1.8
 
@@ -95,36 +95,36 @@ TIME = np.linspace(0, 320e-9, 32001)
 
 def test_transfer_checks_give_overshoot_and_kick_of_each_transfer():
     half = make_half(TIME, WINDOWS, [0.040, 0.020, 0.030], [0.070, 0.060, 0.080])
-    faults, overshoots, kicks, overdrives, turns = transfer_checks(TIME, half, WINDOWS, VDD)
-    assert faults == 0
-    assert overshoots == pytest.approx([0.040, 0.020, 0.030], abs=1e-6)
-    assert kicks == pytest.approx([0.070, 0.060, 0.080], abs=1e-6)
-    assert overdrives == pytest.approx([0.030] * 3, abs=1e-6)
+    found = transfer_checks(TIME, half, WINDOWS, VDD)
+    assert found.transfers == 3 and found.faults == 0
+    assert found.overshoots == pytest.approx([0.040, 0.020, 0.030], abs=1e-6)
+    assert found.kicks == pytest.approx([0.070, 0.060, 0.080], abs=1e-6)
+    assert found.overdrives == pytest.approx([0.030] * 3, abs=1e-6)
     # KICK rises at +8.5 ns and Z falls at +9 ns
-    assert turns == pytest.approx([0.5e-9] * 3, abs=2e-11)
+    assert found.turns == pytest.approx([0.5e-9] * 3, abs=2e-11)
 
 
 def test_overdrive_follows_x_rising_until_z_falls():
     half = make_half(TIME, WINDOWS, [0.04] * 3, [0.07] * 3, drift=0.012)
-    faults, _, _, overdrives, _ = transfer_checks(TIME, half, WINDOWS, VDD)
-    assert faults == 0
-    assert overdrives == pytest.approx([0.018] * 3, abs=2e-4)
+    found = transfer_checks(TIME, half, WINDOWS, VDD)
+    assert found.faults == 0
+    assert found.overdrives == pytest.approx([0.018] * 3, abs=2e-4)
 
 
 def test_a_transfer_whose_z_never_falls_is_a_fault():
     half = make_half(TIME, WINDOWS, [0.04] * 3, [0.07] * 3)
     for start, _ in WINDOWS:
         half["z"][(TIME >= start + 9e-9) & (TIME < start + 18e-9)] = VDD
-    faults, overshoots, _, _, _ = transfer_checks(TIME, half, WINDOWS, VDD)
-    assert faults == 3 and overshoots == []
+    found = transfer_checks(TIME, half, WINDOWS, VDD)
+    assert found.faults == 3 and found.overshoots == []
 
 
 def test_transfer_checks_count_each_kind_of_fault():
     for option in ({"extra_z": (1,)}, {"late_en2": (2,)}, {"no_kick": (0,)}):
         half = make_half(TIME, WINDOWS, [0.04] * 3, [0.07] * 3, **option)
-        faults, overshoots, kicks, overdrives, turns = transfer_checks(TIME, half, WINDOWS, VDD)
-        assert faults == 1, option
-        assert len(overshoots) == len(kicks) == len(overdrives) == len(turns) == 2
+        found = transfer_checks(TIME, half, WINDOWS, VDD)
+        assert found.transfers == 3 and found.faults == 1, option
+        assert len(found.overshoots) == len(found.kicks) == len(found.overdrives) == len(found.turns) == 2
 
 
 def test_transfer_checks_need_every_probe():
@@ -132,3 +132,11 @@ def test_transfer_checks_need_every_probe():
     del half["kick"]
     with pytest.raises(WaveformError):
         transfer_checks(TIME, half, WINDOWS, VDD)
+
+
+def test_transfers_add_up():
+    total = Transfers()
+    total += Transfers(3, 1, [0.04, 0.02], [0.07, 0.06], [0.03, 0.04], [1e-9, 2e-9])
+    total += Transfers(2, 2)
+    assert (total.transfers, total.faults) == (5, 3)
+    assert total.overshoots == [0.04, 0.02] and total.turns == [1e-9, 2e-9]
