@@ -145,6 +145,13 @@ The offset runs were made with ``--samples 0``. A run with a mismatch sample loa
 Measured sign-off run
 ---------------------
 
+``.ci/run`` on a clean clone of commit 66bde34 (the circuits and drawing of commit b05c933, the ZCD bench with the
+drawn wiring and the bias block), alone on the 8-core machine, under ``/usr/bin/time``: 41.0 minutes of wall time
+and 17,471 s of CPU time (user and system), about 291 core-minutes. The offset runs took 917 to 1,184 s each and the
+codes runs 1,040 to 1,098 s, against 883 to 941 s for the codes runs of commit b05c933 with the same circuits and
+tester, so the same work costs up to a sixth more from one run to the next. The ZCD bench's bias block adds a few
+seconds a run. The run before it:
+
 ``.ci/run`` on a clean clone of commit b05c933 (both ZCD stages stored, one-half trim, the redrawn first stage),
 alone on the 8-core machine, under ``/usr/bin/time``: 37.6 minutes of wall time and 15,909 s of CPU time (user
 and system, the layout, 138 unit tests and both configurations), about 265 core-minutes. That is more than the

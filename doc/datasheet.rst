@@ -9,9 +9,10 @@ fine current.
 Status: the first stage is drawn (DRC clean, LVS match) and every converter run simulates its extracted netlist.
 Both stages of every ZCD store their offsets, and the trim acts on the fine current of the first stage's P half.
 The offset rows are met at every corner and sample, within the +-6 mV stretch limit too, and the codes are within
-1 LSB at tt. On the drawn stage the ZCD recovers slowly from overdrive, so a half can stick after the kick in the
-largest transfers at ss_cold and ff_hot, the residue common mode sits above its limit and the residue gain misses
-1% (see Performance). The real-number model, the logic's own bench and its OpenROAD flow are not built.
+1 LSB at tt, and over a Monte Carlo of 30 draws at each corner the trimmed offset stays within -1.81 to +2.58 mV.
+On the drawn stage the ZCD takes 2.2 to 3.0 ns to recover from overdrive, so the largest transfers run out of
+their phase at ss_cold, a half can stick after the kick at ff_hot, the residue common mode sits above its limit
+and the residue gain misses 1% (see Performance). The real-number model, the logic's own bench and its OpenROAD flow are not built.
 
 Pins
 ----
@@ -104,9 +105,9 @@ corner, and ``make demo`` (tt) starts its inputs at the third.
 Performance
 -----------
 
-All figures are from one ``signoff run`` of both configurations of commit b05c933, made by ``.ci/run`` on a clean
-clone (8 cores). The first stage is simulated from its extracted layout (capacitance only), every other block
-from its schematic. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C,
+All figures are from one ``signoff run`` of both configurations of commit 66bde34 (circuits and drawing of commit
+b05c933), made by ``.ci/run`` on a clean clone (8 cores). The first stage is simulated from its extracted layout
+(capacitance only), every other block from its schematic. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C,
 passives low). Offset rows carry three mismatch samples at each corner.
 
 .. list-table::

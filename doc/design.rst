@@ -70,7 +70,10 @@ the delay rows are missed: the drawn ZCD takes 2.2 to 3.0 ns where the bare sche
 the second stage slews S2 and D2A from the rail after each overdrive (design failure note "ZCD slow to recover
 from overdrive on the drawn wiring"). ``benches/zcd_transfer.sp`` replays the largest transfer at ss_cold with
 fixed times and prints the delay of the coarse edge, of the fall after the kick and of the fine edge, for the
-phase budget.
+phase budget. ``signoff run`` draws the bench's mismatch samples at tt. With samples at ss_cold (``signoff sim
+signoff/vinca.toml zcd_offset --corner ss_cold``) one draw took 35 ns of the 48 ns auto-zero to settle within
+10 uV, because the loop's unity-gain frequency falls to about 190 MHz on 7.7 uA, against 22.8 ns for another
+draw and 12.8 ns at most at tt.
 
 Trim and offset
 ---------------
