@@ -145,6 +145,12 @@ The offset runs were made with ``--samples 0``. A run with a mismatch sample loa
 Measured sign-off run
 ---------------------
 
+``.ci/run`` on a clean clone of commit e666d0a (the ZCD benches' bias block with its reference inputs driven, the
+circuits and drawing of commit b05c933), alone on the 8-core machine, under ``/usr/bin/time``: 43.9 minutes of
+wall time and 18,867 s of CPU time (user and system), about 314 core-minutes. Its offset runs took 1,076 to 1,256 s
+against 917 to 1,184 s for the same work in the run of commit 66bde34 below, so a whole run of unchanged work
+varies by about 8% from one run to the next on this machine. The run before it:
+
 ``.ci/run`` on a clean clone of commit 66bde34 (the circuits and drawing of commit b05c933, the ZCD bench with the
 drawn wiring and the bias block), alone on the 8-core machine, under ``/usr/bin/time``: 41.0 minutes of wall time
 and 17,471 s of CPU time (user and system), about 291 core-minutes. The offset runs took 917 to 1,184 s each and the
