@@ -7,21 +7,7 @@ VDD vdd 0 {vdd}
 VCM vcm_src 0 0.9
 RCM vcm_src vcm 50
 
-* ZCD reference current from the bias block into the stage's 5/1 diode and its decoupling. The
-* block's current follows its corner (7.7 uA at ss_cold, 13.6 uA at ff_hot), and the ZCD's speed with it.
-XBIAS vdd 0 vrefp vrefn iramp1 iramp2 iramp3 izcd izcd2 izcd3 bias
-* references of the block's ramp regulation, as the ladder sees them
-VRP vrefp_src 0 1.3
-RRP vrefp_src vrefp 50
-VRN vrefn_src 0 0.5
-RRN vrefn_src vrefn 50
-XMD izcd izcd 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCRN izcd 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XD1P iramp1 iramp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XD2P iramp2 iramp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XD3P iramp3 iramp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XD2N izcd2 izcd2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XD3N izcd3 izcd3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.include zcd_bias.inc
 
 * auto-zero in the first 48 ns of each 100 ns cycle, transfer from 50 ns
 VAZ az_src 0 pulse({vdd} 0 48n 0.1n 0.1n 51.8n 100n)
@@ -81,7 +67,7 @@ CY y 0 320f
 VDDZ vdd vddz 0
 XZ vddz 0 x y vcm izcd az z zb zcd
 * drawn wiring: ZB to the cascode gate drivers, Z to the edge-counting latches, and the inner
-* nodes as extracted from the larger half of the drawn first stage
+* nodes as extracted from the larger half of the drawn first stage (commit b05c933)
 CZB zb 0 55f
 CZ z 0 30f
 CWO1A xz.o1a 0 18f

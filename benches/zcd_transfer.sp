@@ -4,23 +4,10 @@
 .include ../spice/bias.spice
 
 VDD vdd 0 {vdd}
-VCM vcm_src 0 {vdd/2}
+VCM vcm_src 0 0.9
 RCM vcm_src vcm 50
 
-* ZCD current from the bias block, its other outputs into mirror diodes like a stage's
-XBIAS vdd 0 vrefp vrefn iramp1 iramp2 iramp3 izcd izcd2 izcd3 bias
-* references of the block's ramp regulation, as the ladder sees them
-VRP vrefp_src 0 1.3
-RRP vrefp_src vrefp 50
-VRN vrefn_src 0 0.5
-RRN vrefn_src vrefn 50
-XMD izcd izcd 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCRN izcd 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XD1P iramp1 iramp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XD2P iramp2 iramp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XD3P iramp3 iramp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XD2N izcd2 izcd2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XD3N izcd3 izcd3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.include zcd_bias.inc
 
 * auto-zero in the first 48 ns of each cycle, the transfer to the end of the cycle
 VAZ az_src 0 pulse({vdd} 0 48n 0.1n 0.1n 51.8n 100n)
@@ -38,6 +25,7 @@ CX x 0 320f
 CY y 0 320f
 
 * device under test, ZB and Z loaded as drawn, inner nodes with the larger half's extracted wiring
+* (commit b05c933)
 VDDZ vdd vddz 0
 XZ vddz 0 x y vcm izcd az z zb zcd
 CZB zb 0 55f

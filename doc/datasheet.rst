@@ -10,7 +10,8 @@ Status: the first stage is drawn (DRC clean, LVS match) and every converter run 
 Both stages of every ZCD store their offsets, and the trim acts on the fine current of the first stage's P half.
 The offset rows are met at every corner and sample, within the +-6 mV stretch limit too, and the codes are within
 1 LSB at tt, and over a Monte Carlo of 30 draws at each corner the trimmed offset stays within -1.81 to +2.58 mV.
-On the drawn stage the ZCD takes 2.2 to 3.0 ns to recover from overdrive, so the largest transfers run out of
+On the drawn stage the ZCD takes 2.2 to 3.0 ns to recover from overdrive (zcd_delay in the sign-off run, schematic
+ZCD with the extracted wiring), so the largest transfers run out of
 their phase at ss_cold, a half can stick after the kick at ff_hot, the residue common mode sits above its limit
 and the residue gain misses 1% (see Performance). The real-number model, the logic's own bench and its OpenROAD flow are not built.
 

@@ -66,7 +66,8 @@ block. It gives the offset left after the auto-zero, the rising and falling thre
 overshoot, the smallest overdrive after a kick step for which Z falls within 5 ns, the delay from X crossing Y to
 ZB falling on a 26 mV/ns ramp, the settling of the auto-zero loop within its phase, and the loop's phase margin
 from a Tian probe on a copy held in auto-zero. Project rows hold each of these at every corner. With the wiring,
-the delay rows are missed: the drawn ZCD takes 2.2 to 3.0 ns where the bare schematic took 1.1 to 1.2 ns, because
+the delay rows are missed: the drawn ZCD takes 2.2 to 3.0 ns where the bare schematic took 1.1 to 1.2 ns
+(``signoff sim signoff/vinca.toml zcd_offset`` at the three corners, schematic ZCD with the extracted wiring), because
 the second stage slews S2 and D2A from the rail after each overdrive (design failure note "ZCD slow to recover
 from overdrive on the drawn wiring"). ``benches/zcd_transfer.sp`` replays the largest transfer at ss_cold with
 fixed times and prints the delay of the coarse edge, of the fall after the kick and of the fine edge, for the

@@ -75,7 +75,8 @@ ff_hot (11.83 mV at tt before), every trim search ends inside the range (codes 0
 found at 1.8 V and 27 C held at the corner the offset lies within -1.81 to +2.58 mV (`doc/monte_carlo.rst`, on
 the drawing of commit b05c933).
 The converter still loses transfers on the drawn stage: the ZCD's second stage swings rail to rail under the
-preset's and the kick's overdrive and takes 2.2 to 4.7 ns an edge to recover on its drawn wiring. At ss_cold the
+preset's and the kick's overdrive and takes 2.2 to 4.7 ns an edge to recover on its drawn wiring (zcd_offset
+and zcd_transfer at the three corners, schematic ZCD with the extracted wiring). At ss_cold the
 largest transfers then end after their phase, and at ff_hot the coarse overshoot nearly equals the kick and a
 half can stick after it (design failure note "ZCD slow to recover from overdrive on the drawn wiring"). Every missed row stands on `signoff/pending` with its reason, and the design
 failure notes give the runs behind each cause. The crossed corners of the specification's ranges are recorded in
