@@ -132,8 +132,9 @@ passives low). Offset rows carry three mismatch samples at each corner.
      - met
    * - code error at 16 DC inputs, every corner
      - 1 LSB
-     - 1 LSB at tt and ff_hot, 2 LSB at ss_cold
-     - missed at ss_cold
+     - 1 LSB at tt and ff_hot, 2 LSB at ss_cold, at 0.9 V of input common mode
+     - missed at ss_cold, and at ff_hot with 1.0 V of input common mode, where codes near the top of full scale
+       fail
    * - third-stage residue common mode
      - 0.84 to 0.96 V
      - 1.023 to 1.074 V

@@ -34,7 +34,7 @@ writes the whole table to `build/signoff/NAME/spec/table.md`.
 | offset_trimmed_stretch | within +-6 mV | +4.25 mV | ff_hot sample 2 | met (stretch) |
 | offset_pretrim (beside it) | none | -7.25 to +0.25 mV | nine runs | reported |
 | codes_tt | 1 LSB | 1 LSB | tt | met |
-| codes | 1 LSB | 2 LSB (1 at tt and ff_hot) | ss_cold | missed |
+| codes | 1 LSB | 2 LSB (1 at tt and, at 0.9 V of input common mode, at ff_hot; ff_hot fails near the top of full scale at 1.0 V) | ss_cold | missed |
 | residue_cm_high | 0.96 V at most | 1.074 V (1.025 to 1.074 V) | ff_hot, input common mode 1.0 V | missed |
 | residue_cm_low | 0.84 V at least | 1.023 V | ss_cold | met |
 | s1_gain_min | 1.98 at least | 1.946 at tt, no figure at ss_cold and ff_hot | tt | missed |
