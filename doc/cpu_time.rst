@@ -145,15 +145,20 @@ The offset runs were made with ``--samples 0``. A run with a mismatch sample loa
 Measured sign-off run
 ---------------------
 
-``.ci/run`` on a clean clone of commit d57f927 (the circuits, benches and tester of commit c24d7b2; only documents
-changed), alone on the 8-core machine, under ``/usr/bin/time``: 34.7 minutes of wall time and 14,732 s of CPU time
-(user and system), about 246 core-minutes; the worst figure of each missed row is the one the open items give.
-That is over the 180 core-minutes a two-core machine gives CI, by about 36%. The runs before it:
+``.ci/run`` on a clean clone of commit de4cc8f (the circuits, benches and tester of commit c24d7b2; only documents
+changed), alone on the 8-core machine, under ``/usr/bin/time``: 33.5 minutes of wall time and 14,047 s of CPU time
+(13,935 s user and 111 s system), about 234 core-minutes, with 139 unit tests passed. That is over the 180
+core-minutes a two-core machine gives CI, by about 30%: on two cores kept busy throughout, the whole run would take
+about 117 of CI's 120 minutes. The same circuits have cost 234 to 314 core-minutes over the last five runs, measured the same
+way. The runs before it:
+
+``.ci/run`` on a clean clone of commit d57f927 (the same circuits, benches and tester), alone on the 8-core machine,
+under ``/usr/bin/time``: 34.7 minutes of wall time and 14,732 s of CPU time (user and system), about 246
+core-minutes; the worst figure of each missed row is the one the open items give. The run before it:
 
 ``.ci/run`` on a clean clone of commit c24d7b2 (the same circuits, benches and tester as the two runs below, the
 ZCD benches' bias feed moved into one include), alone on the 8-core machine, under ``/usr/bin/time``: 40.6
-minutes of wall time and 17,199 s of CPU time (user and system), about 287 core-minutes. Unchanged work has
-therefore cost 246 to 314 core-minutes over the last four runs. The run before it:
+minutes of wall time and 17,199 s of CPU time (user and system), about 287 core-minutes. The run before it:
 
 ``.ci/run`` on a clean clone of commit e666d0a (the ZCD benches' bias block with its reference inputs driven, the
 circuits and drawing of commit b05c933), alone on the 8-core machine, under ``/usr/bin/time``: 43.9 minutes of

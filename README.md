@@ -24,8 +24,8 @@ The first stage (mdac_cmff, both halves and their CMFF) is drawn in Magic, passe
 bench and gain1 simulate its extracted netlist (capacitance only). The other blocks are simulated from their
 schematics. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.98 V, 125 C, resistors and capacitors low). The figures below come from one run of `signoff run` on both
-configurations of commit 66bde34 (circuits and drawing of commit b05c933), made by `.ci/run` on a clean clone
-(41.0 minutes on 8 cores). `signoff run`
+configurations of commit de4cc8f (circuits and drawing of commit b05c933, benches and tester of commit c24d7b2),
+made by `.ci/run` on a clean clone (33.5 minutes on 8 cores). `signoff run`
 writes the whole table to `build/signoff/NAME/spec/table.md`.
 
 | row | limit | worst figure | where | status |
@@ -60,13 +60,14 @@ Project rows from the design review, same run:
 | kick_turn_offset | 5 ns at most | 4.67 ns | ss_cold sample 2 | met |
 | comparator_cm_shift | 10 mV at most | 18.9 mV | ff_hot | missed |
 | flash_threshold_error | 40 mV at most | 23.7 mV | ff_hot | met |
-| zcd_offset_bound, zcd_az_phase_margin, zcd_az_settling | 2.5 mV, 45 deg, 24 ns | -0.93 mV, 68.9 deg, 12.8 ns | tt samples | met |
+| zcd_offset_bound, zcd_az_phase_margin, zcd_az_settling | 2.5 mV, 45 deg, 24 ns | -0.93 mV, 68.1 deg, 12.85 ns | tt samples | met |
 | zcd_fall_overdrive | 5 mV at most | 8 mV | tt sample 3 | missed |
 | zcd_threshold_gap | 7 mV at most | 9.27 mV | tt sample 1 | missed |
 | zcd_delay | 1.3 ns at most | 2.95 ns (2.17 at ff_hot) | ss_cold | missed |
 
 The ZCD rows come from the ZCD's own bench with the drawn stage's wiring on every inner node and its current
-from the bias block; before it carried the wiring, the same rows were met with 1.1 to 1.2 ns of delay.
+from the bias block. The same schematic ZCD without the wiring gave 1.1 to 1.2 ns of delay (second attempt of the
+design failure note "ZCD slow to recover from overdrive on the drawn wiring").
 
 Both stages of every ZCD now store their offsets during the auto-zero, and the production trim moves the fine
 current of the first stage's P half alone, as the specification describes. On the extracted first stage the
