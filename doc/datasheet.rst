@@ -107,9 +107,10 @@ Performance
 -----------
 
 All figures are from one ``signoff run`` of both configurations of commit de4cc8f (circuits and drawing of commit
-b05c933, benches and tester of commit c24d7b2), made by ``.ci/run`` on a clean clone (8 cores). The first stage is simulated from its extracted layout
-(capacitance only), every other block from its schematic. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C,
-passives low). Offset rows carry three mismatch samples at each corner.
+b05c933, benches and tester of commit c24d7b2), made by ``.ci/run`` on a clean clone (8 cores). The first stage
+is simulated from its extracted layout (capacitance only), every other block from its schematic. Corners: tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C, passives low). Offset rows carry
+three mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
