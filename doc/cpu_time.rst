@@ -149,8 +149,8 @@ Measured sign-off run
 changed), alone on the 8-core machine, under ``/usr/bin/time``: 33.5 minutes of wall time and 14,047 s of CPU time
 (13,935 s user and 111 s system), about 234 core-minutes, with 139 unit tests passed. That is over the 180
 core-minutes a two-core machine gives CI, by about 30%: on two cores kept busy throughout, the whole run would take
-about 117 of CI's 120 minutes. The same circuits have cost 234 to 314 core-minutes over the last five runs, measured the same
-way. The runs before it:
+about 117 of CI's 120 minutes. The same circuits have cost 234 to 314 core-minutes over the last five runs,
+measured the same way. The runs before it:
 
 ``.ci/run`` on a clean clone of commit d57f927 (the same circuits, benches and tester), alone on the 8-core machine,
 under ``/usr/bin/time``: 34.7 minutes of wall time and 14,732 s of CPU time (user and system), about 246
