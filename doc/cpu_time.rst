@@ -145,11 +145,17 @@ The offset runs were made with ``--samples 0``. A run with a mismatch sample loa
 Measured sign-off run
 ---------------------
 
+``.ci/run`` on a clean clone of commit 8f3b286 (the circuits, benches and tester of commit c24d7b2; only documents
+changed), alone on the 8-core machine, under ``/usr/bin/time``: 39.2 minutes of wall time and 16,262 s of CPU time
+(16,149 s user and 113 s system), about 271 core-minutes, with 139 unit tests passed and every row's table the same
+as in the run of commit de4cc8f below. That is over the 180 core-minutes a two-core machine gives CI by about 50%:
+on two cores kept busy throughout it would take about 136 minutes, past CI's 120. The run before it:
+
 ``.ci/run`` on a clean clone of commit de4cc8f (the circuits, benches and tester of commit c24d7b2; only documents
 changed), alone on the 8-core machine, under ``/usr/bin/time``: 33.5 minutes of wall time and 14,047 s of CPU time
 (13,935 s user and 111 s system), about 234 core-minutes, with 139 unit tests passed. That is over the 180
 core-minutes a two-core machine gives CI, by about 30%: on two cores kept busy throughout, the whole run would take
-about 117 of CI's 120 minutes. The same circuits have cost 234 to 314 core-minutes over the last five runs,
+about 117 of CI's 120 minutes. The same circuits have cost 234 to 314 core-minutes over the last six runs,
 measured the same way. The runs before it:
 
 ``.ci/run`` on a clean clone of commit d57f927 (the same circuits, benches and tester), alone on the 8-core machine,
