@@ -10,7 +10,7 @@ all: rtl
 -include mk/layout.mk
 -include mk/monte_carlo.mk
 
-demo: rtl
+demo: rtl layout
 	$(SIGNOFF) sim signoff/vinca.toml demo --corner tt
 
 pytest: rtl
