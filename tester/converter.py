@@ -1,5 +1,6 @@
 """The whole converter in ngspice: deck, corner, pipelined transients and transfer checks."""
 
+import math
 import multiprocessing
 import os
 import re
@@ -62,6 +63,8 @@ class Conditions:
             vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
         except ValueError as error:
             raise BenchError(f"garbled supply or temperature: {error}") from None
+        if not (math.isfinite(vdd) and math.isfinite(temp)):
+            raise BenchError(f"garbled supply or temperature: {vdd} V, {temp} C")
         return cls(os.environ.get("SIGNOFF_CORNER", "?"), vdd, temp, Path(os.environ["SIGNOFF_DIR"]),
                    Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
 
@@ -231,13 +234,15 @@ def _transient(sender, deck, folder, log, loaded, vdd, temp, searches):
 def check_conditions(lines, supply, vdd, temp):
     """Fails unless ngspice's log gives temp and the supply source's node stays at vdd."""
     seen = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", "\n".join(lines))]
-    if not seen or abs(seen[-1] - temp) > 0.01:
+    if not seen or not abs(seen[-1] - temp) <= 0.01:
         raise BenchError(f"the transient ran at {seen[-1] if seen else '?'} C, not {temp:g} C")
     supply = [float(value) for value in supply]
     if not supply:
         raise BenchError("no supply voltage was saved")
-    worst = max(supply, key=lambda value: abs(value - vdd))
-    if abs(worst - vdd) > 1e-4:
+    # a NaN compares false both ways, so it has to fail the test rather than pass it
+    wrong = [value for value in supply if not abs(value - vdd) <= 1e-4]
+    if wrong:
+        worst = max(wrong, key=lambda value: abs(value - vdd) if math.isfinite(value) else math.inf)
         raise BenchError(f"the transient ran at a {worst:.4g} V supply, not {vdd:g} V")
 
 

@@ -87,6 +87,8 @@ def read_word(time, bits, at, vdd):
     """The unsigned word that bit waveforms (LSB first) hold at one time; a bit between levels is an error."""
     if len(bits) == 0:
         raise WaveformError("no bits to read")
+    if not vdd > 0:
+        raise WaveformError(f"no logic levels for a {vdd} V supply")
     word = 0
     for position, values in enumerate(bits):
         level = value_at(time, values, at)
@@ -101,7 +103,8 @@ def transfer_checks(time, half, windows, vdd, settle=1e-9, margin=1e-9):
     """Checks of one half of a stage over its transfer windows.
 
     half maps x, y, z, en2 and kick to waveforms. A transfer is faulty when Z does not rise exactly twice,
-    EN2 is still high margin seconds before its end, or KICK does not rise exactly once. For the others we
+    EN2 is still high margin seconds before its end, KICK does not rise exactly once, or KICK's rise from 5%
+    to 90% of the supply and the settle time after it do not all lie inside the window. For the others we
     give the overshoot X - Y at the last point before KICK leaves 5% of the supply, and the step of Y from
     then to settle seconds after KICK reaches 90%. Y moves with KICK through the kick capacitor, so a
     point inside the edge would hide part of the kick. The overdrive is the smallest Y - X from then until
@@ -125,14 +128,19 @@ def transfer_checks(time, half, windows, vdd, settle=1e-9, margin=1e-9):
         if z_count != 2 or en2_late or len(kick_times) != 1:
             found.faults += 1
             continue
+        # both ends of the kick must lie in this window, or they would be read from another transfer
         edge = int(np.searchsorted(time, kick_times[0]))
-        below = np.nonzero(kick_values[:edge] <= quiet)[0]
-        above = edge + np.nonzero(kick_values[edge:] >= high)[0]
+        window = (time >= start) & (time < end)
+        below = np.nonzero((kick_values[:edge] <= quiet) & window[:edge])[0]
+        above = edge + np.nonzero((kick_values[edge:] >= high) & window[edge:])[0]
         if len(below) == 0 or len(above) == 0:
             found.faults += 1
             continue
         before = float(time[below[-1]])
         after = _crossing(time, kick_values, above[0] - 1, high) + settle
+        if after >= end:
+            found.faults += 1
+            continue
         first_rise = min(t for t in z_rising if start <= t < end)
         falls = [t for t in z_falling if first_rise < t < end]
         if not falls:

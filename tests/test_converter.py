@@ -90,6 +90,11 @@ def test_conditions_need_the_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_TEMP", "hot")
     with pytest.raises(BenchError):
         Conditions.from_environment()
+    for vdd, temp in (("nan", "27"), ("1.8", "inf")):
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+        monkeypatch.setenv("SIGNOFF_TEMP", temp)
+        with pytest.raises(BenchError):
+            Conditions.from_environment()
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(BenchError):
         Conditions.from_environment()
@@ -103,6 +108,7 @@ def test_start_lines_come_from_the_init_folder(monkeypatch, tmp_path):
     assert "set ngbehavior=hsa" in start_lines()
 
 
+NAN = float("nan")
 LOG = ["Override trtol to 7 for xspice 'A' devices", "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000"]
 
 
@@ -111,7 +117,9 @@ def test_conditions_of_a_transient_pass_at_its_supply_and_temperature():
 
 
 @pytest.mark.parametrize("supply, vdd, temp", [([1.8, 1.8], 1.62, -40), ([1.62, 1.8], 1.62, -40),
-                                               ([1.62, 1.62], 1.8, -40), ([1.62], 1.62, 27), ([1.62], 1.62, 40)])
+                                               ([1.62, 1.62], 1.8, -40), ([1.62], 1.62, 27), ([1.62], 1.62, 40),
+                                               ([1.62, NAN], 1.62, -40), ([NAN, 1.62], 1.62, -40),
+                                               ([1.62], NAN, -40), ([1.62], 1.62, NAN)])
 def test_conditions_of_a_transient_fail_at_another_supply_or_temperature(supply, vdd, temp):
     with pytest.raises(BenchError):
         check_conditions(LOG, supply, vdd, temp)
@@ -122,3 +130,5 @@ def test_conditions_of_a_transient_fail_without_a_log_line_or_supply():
         check_conditions(LOG[:1], [1.62], 1.62, -40)
     with pytest.raises(BenchError):
         check_conditions(LOG, [], 1.62, -40)
+    with pytest.raises(BenchError):
+        check_conditions([LOG[0], "Doing analysis at TEMP = nan and TNOM = 27.000000"], [1.62], 1.62, -40)

@@ -61,6 +61,8 @@ def test_read_word_rejects_a_bit_between_levels_and_no_bits():
         read_word(time, [np.full(2, VDD / 2)] + [np.zeros(2)] * 5, 0.5, VDD)
     with pytest.raises(WaveformError):
         read_word(time, [], 0.5, VDD)
+    with pytest.raises(WaveformError):
+        read_word(time, [np.full(2, VDD)] * 6, 0.5, float("nan"))
 
 
 def make_half(time, windows, overshoots, kicks, extra_z=(), late_en2=(), no_kick=(), drift=0.0):
@@ -125,6 +127,23 @@ def test_transfer_checks_count_each_kind_of_fault():
         found = transfer_checks(TIME, half, WINDOWS, VDD)
         assert found.transfers == 3 and found.faults == 1, option
         assert len(found.overshoots) == len(found.kicks) == len(found.overdrives) == len(found.turns) == 2
+
+
+def test_a_kick_that_stays_short_of_90_percent_is_a_fault():
+    # window 0 kicks Y by 20 mV and KICK stops at 80%; its neighbour's full 70 mV kick must not stand in
+    half = make_half(TIME, WINDOWS, [0.04] * 3, [0.02, 0.07, 0.07])
+    start, end = WINDOWS[0]
+    half["kick"][(TIME >= start) & (TIME < end) & (half["kick"] > 0)] = 0.8 * VDD
+    found = transfer_checks(TIME, half, WINDOWS, VDD)
+    assert found.faults == 1 and found.kicks == pytest.approx([0.07, 0.07], abs=1e-6)
+
+
+def test_a_kick_that_rests_above_5_percent_is_a_fault():
+    # KICK rests at 10% before window 1, so the overshoot must not be read back in window 0
+    half = make_half(TIME, WINDOWS, [0.04, 0.02, 0.03], [0.07] * 3)
+    half["kick"][(TIME >= WINDOWS[0][1]) & (TIME < WINDOWS[1][0] + 8.5e-9)] = 0.1 * VDD
+    found = transfer_checks(TIME, half, WINDOWS, VDD)
+    assert found.faults == 1 and found.overshoots == pytest.approx([0.04, 0.03], abs=1e-6)
 
 
 def test_transfer_checks_need_every_probe():
