@@ -35,8 +35,11 @@ def read_probes(path):
     return columns.pop("time"), columns
 
 
-def check(path, vdd, first):
+def check(path, vdd, first, until):
     time, columns = read_probes(path)
+    # a transient that gave up part-way still runs the rest of the control block and writes a short file
+    if time[-1] < until - PERIOD / 100:
+        raise BenchError(f"{path} ends at {time[-1] * 1e9:.1f} ns, before the transient's {until * 1e9:.1f} ns")
 
     def vector(name):
         if name not in columns:
@@ -48,11 +51,22 @@ def check(path, vdd, first):
     return checks.figures()
 
 
+def stop_time(arguments):
+    """The transient's stop time in seconds, from --until NS."""
+    if len(arguments) != 2 or arguments[0] != "--until":
+        raise BenchError(f"usage: python3 -m tester.postrun --until NS (got {' '.join(arguments) or 'nothing'})")
+    until = float(arguments[1]) * 1e-9
+    if not until > WARMUP * PERIOD:
+        raise BenchError(f"a stop time of {arguments[1]} ns leaves no transfer to check")
+    return until
+
+
 def main():
     try:
+        until = stop_time(sys.argv[1:])
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = check(folder / PROBE_FILE, vdd, WARMUP * PERIOD)
+        figures = check(folder / PROBE_FILE, vdd, WARMUP * PERIOD, until)
     except (KeyError, ValueError, BenchError, WaveformError) as error:
         print(f"transfer checks failed: {error}", file=sys.stderr)
         return 1
