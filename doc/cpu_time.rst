@@ -1,15 +1,16 @@
 CPU time
 ========
 
-The whole converter has 1,605 transistors: three stages of 420 (mdac_cmff 302 and its sub-ADC 118), the
+At commit 0e956b8 the whole converter had 1,605 transistors: three stages of 420 (mdac_cmff 302 and its sub-ADC 118), the
 flash with 295, the bias block with 30, and the fourth-stage load and phase buffers. Device evaluation
 dominates every transient. In a plain 510 ns transient of the converter at tt, 140 of 186 s of CPU time went
 to loading the matrix, 19 s to factoring and 5 s to solving, over 3,559 time points and 14,205 Newton
 iterations, about 28 iterations a nanosecond. The converter benches run with KLU, trapezoidal integration,
 abstol 1e-10 A, vntol 10 uV, ``xtrtol=7`` and a 0.2 ns maximum step.
 
-Every figure on this page is from the schematic, at commit 0e956b8 with the benches and tester described
-here. They were measured on the shared 8-core machine while other simulations ran beside them (load average
+The figures up to "Per bench" and in "Projected total" are from the schematic at commit 0e956b8 with the benches
+and tester described here, unless a paragraph names another run. "Measured sign-off run" and "Levers that were
+tried" name their own commits. They were measured on the shared 8-core machine while other simulations ran beside them (load average
 5 to 9). Under that load one Newton iteration of the converter costs 13 to 16 ms, and the same transient
 varies by about 10% from run to run. An idle core would be faster, but no figure here was measured on one.
 

@@ -138,7 +138,8 @@ No block stopped working at any crossing. Every bias, stability, flash and conve
 the converter made no phase fault. Two things came out that the locked corners do not show as plainly:
 
 - The comparators' threshold moves by 16.7 mV at ff_lowv_hot and 15.6 mV at ff_hot_rchigh against the project's
-  10 mV, as at ff_hot. At the cold and skewed corners it stays under 6 mV, and at ff_hot_rchigh the movement is
+  10 mV, as at ff_hot. At the cold crossings it stays within 2.2 to 5.6 mV, at the skewed hot ones it is 0.2 mV
+(sf_hot) and 7.5 mV (fs_hot), and at ff_hot_rchigh the movement is
   not monotonic in common mode (1.6, 10.1 and 1.2 mV at 0.8, 0.9 and 1.0 V). This is the comparator fault that
   stands on the pending list as comparator_cm_shift, and no new row was added for it.
 - At ss_cold_rclow the ramp-reference loop has 27.7 dB of DC gain, against 43 to 50 dB elsewhere, because the
@@ -153,8 +154,8 @@ With the extracted first stage
 The first stage was then drawn, and its ZCD, kick path, coarse source and preset were changed (design failure
 note "Transfer phase too short on the extracted first stage"). On the tree of commit 5637aa3, with every converter
 bench and gain1 simulating the extracted first stage, we ran again, outside CI and without mismatch,
-``signoff sim sweeps/crossed.toml BENCH --corner C --samples 0``: cm3 at input common mode 0.8 V and gain1 at the
-slow crossings and at ff_lowv_hot, and zcd_offset (the ZCD's own deck, schematic) at all eight. The bias,
+``signoff sim sweeps/crossed.toml BENCH --corner C --samples 0``: cm3 at input common mode 0.8 V at ss_highv_cold
+and ss_cold_rclow, gain1 at ss_cold_rclow and ff_lowv_hot, and zcd_offset (the ZCD's own deck, schematic) at all eight. The bias,
 comparator and flash circuits did not change since the runs above, so those were not repeated.
 
 .. list-table::

@@ -142,7 +142,8 @@ three mismatch samples at each corner.
      - missed
    * - first-stage residue gain
      - 1.98 to 2.02
-     - 1.946 to 1.964 at tt; no figure at ss_cold and ff_hot, where a half sticks after the kick
+     - 1.946 to 1.964 at tt; no figure at ss_cold, where the largest transfers end after the phase, or at ff_hot,
+       where a half sticks after the kick
      - missed
    * - power at 10 MS/s, tt
      - 1.5 mW
@@ -158,7 +159,7 @@ three mismatch samples at each corner.
      - met
 
 The offset figures hold with the trim's codes between 0000 and 1000 at the held corners (ff_hot sample 2 ended
-at 0000, -7.25 mV before trim). The first stage's own Monte Carlo (``doc/monte_carlo.rst``, 30 draws at each of tt,
+at 0000, -7.25 mV before trim). The first stage's own Monte Carlo (page "First-stage offset under mismatch", 30 draws at each of tt,
 ss_cold and ff_hot, extracted stage) gives 1.88 to 2.24 mV of sigma before trim, and -1.81 to +2.58 mV after the
 code found at 1.8 V and 27 C is held at the corner, with codes 0001 to 1011. The
 slow recovery of the ZCD's second stage on its drawn wiring sets the common-mode and gain misses and the phase

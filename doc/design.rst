@@ -88,7 +88,8 @@ larger overshoot and a higher residue at zero input, so it raises the output cod
 search relies on. The step moves the residue common mode by half a step, which the next stage's CMFF removes.
 
 Until the ZCD stored its second stage's offset, the trim acted on both halves, the N half on the complementary
-code, with a 0.5 uA leg to centre code 1000, because the random offset (8.1 mV sd at tt on the stage bench) was
+code, with a 0.5 uA leg to centre code 1000, because the random offset (8.1 mV sd over 30 draws at tt on ``benches/s1_offset.sp`` with the schematic stage of commit 06cc5f2, from
+the review of the drawn first stage, "Offset and trim") was
 about twice what one half could trim. With both ZCD stages stored the offset before trim is small enough for
 one half (Monte Carlo page of the first stage).
 
@@ -106,7 +107,9 @@ Nothing follows stage 3 yet, so its own overshoot sets the third-stage residue c
 stage 3 at 0.6 of the ramp current to keep that overshoot small. At ss_cold, with resistors and capacitors high,
 its ramps were then about 25% slow on top of the scaling and it ran out of its 48 ns phase in every transfer
 (15 phase faults in each ss_cold cm3 run). Stage 3 now runs at the full current, like stages 1 and 2. The
-overshoot this adds to the third-stage common mode fits within the residue_cm rows (see the results table).
+overshoot this adds to the third-stage common mode fitted within the residue_cm rows on the schematic (0.930 to
+0.933 V at ss_cold and input common mode 0.8 V, commit 0e956b8). On the extracted first stage residue_cm_high is missed, for the cause that
+the open-items list gives.
 
 Stage 4 load
 ------------
@@ -135,13 +138,14 @@ in the gap before tracking.
 Simulation of the whole converter
 ---------------------------------
 
-The converter has 1,605 transistors. Device evaluation dominates its transient, so the sign-off option line
+The converter has 1,725 transistors (1,605 at commit 0e956b8, where the CPU time page measured its cost).
+Device evaluation dominates its transient, so the sign-off option line
 selects KLU, trapezoidal integration, abstol 1e-10 A and vntol 10 uV. The XSPICE bridges of the co-simulated logic
 make ngspice drop trtol to 1, and ``xtrtol=7`` gives it back. The converter benches take a 0.2 ns maximum step,
 because a longer one lets ngspice step across a whole ZCD event. Each transient of the tester runs in its own
 ngspice process, because the Icarus co-simulation cannot start a second analysis in one process. Loading the deck
 takes 6 to 8 s with signoff's start-up lines, so that costs little. A 100 ns cycle costs about 37 to 46 s of CPU
-time on a loaded machine, and the CPU time page gives the cost of every bench.
+time on a loaded machine (schematic, commit 0e956b8), and the CPU time page gives the cost of every bench.
 
 Layout of the first stage
 -------------------------
@@ -229,8 +233,8 @@ the N half is drawn as a true mirror of the P half, with nets used by both halve
 (design failure note "Systematic offset from the ZCD's floating gates"). The ZCD's loop nodes (O1A, O1B, S2, D2A,
 T) take the lowest tracks, so their stubs stay short. ``signoff run signoff/mdac_cmff.toml --only drc,lvs,pex`` on
 the tree of commit b05c933 passes DRC (the PDK's KLayout deck and Magic's rules, zero errors), LVS (378 devices and
-20 ports) and extraction (5,371 fF of wiring). The script prints one strap of PHTB placed within 4 um of the G2
-pair. The
+20 ports) and extraction (5,371 fF of wiring). The script prints three straps (VCM, PHTE and PHTB) placed without the 2 um
+clearance and one strap of PHTB within 4 um of the G2 pair. The
 planted fault ``tests/faults/layout_c1_unit_swapped.patch`` turns one C1a unit of the P half into a C1b unit, and
 LVS catches it.
 

@@ -6,7 +6,8 @@ first table failed the plan as first written, and the design was changed to cove
 are arithmetic on the plan, not simulations. The second table holds the faults found in the first cut, by
 reading its netlists and by stage decks and single-bench runs. The last column names the bench or run that
 shows each case. Benches named there are configured in ``signoff/vinca.toml`` and print their figures at every
-corner unless the row says otherwise.
+corner unless the row says otherwise. s1_offset and wakeup are configured in the sweeps and run outside CI, and
+decks named by path are design decks run by hand in ngspice.
 
 Review of the plan
 ------------------
@@ -19,7 +20,7 @@ Review of the plan
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Run that shows it
    * - 1
      - The kick K was smaller than the coarse overshoot at X (49.6 mV against 50 mV at tt, about 73 mV
        against 45 mV at ss_cold), so no second ZCD edge came and I2 ran both halves into compliance.
@@ -90,7 +91,8 @@ Review of the first cut
 
 The first cut (commit 7a32b92, schematic) was read block by block and run in stage decks with a 20 ps maximum
 step and in single benches at one corner each. The rows below keep each fault, its fix or the reason for none,
-and the run that shows it. Figures name their command, on the schematic unless the row says otherwise.
+and the run that shows it. Figures are on the schematic unless the row says otherwise. Figures that name no
+command come from stage decks of this review, whose runs were not recorded with a commit.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +102,7 @@ and the run that shows it. Figures name their command, on the schematic unless t
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Run that shows it
    * - R1
      - At ss_cold the C2 bottom-plate reset W (4/0.15 lvt NMOS, 0.72 V of gate drive) could pull W up to VCM
        but not down, so each residue remembered the one before: gain1 gave 0.817 and 2.562.
@@ -149,7 +151,7 @@ and the run that shows it. Figures name their command, on the schematic unless t
      - strongarm_cm at ff_hot: 18.9 mV of threshold movement over input common mode 0.8 to 1.0 V.
      - minor
      - Not fixed. The movement is not monotonic in common mode at the hot fast corners (ff_hot_rchigh: 1.6,
-       10.1 and 1.2 mV) and below 3 mV at the slow and skewed cold corners, which points to leakage on the
+       10.1 and 1.2 mV) and 2.2 to 5.6 mV at the cold crossings (page "Crossed corners"), which points to leakage on the
        floating capacitor plates during the decision rather than to the charge-domain input itself. It uses
        about 19 mV of the +-200 mV redundancy of a stage.
      - ``strongarm_cm`` at every corner (comparator_cm_shift stays on the pending list) and the crossed
@@ -229,7 +231,7 @@ fix taken and the run that now covers it.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Run that shows it
    * - O1
      - The storage alone did not free the falling edge. At ff_hot it moved both thresholds by about +16 mV
        and left about 8 mV between rising and falling at 1 mV/ns, so the early rising edge that had shortened
@@ -292,7 +294,8 @@ fix taken and the run that now covers it.
      - The stage bench's step is the average over fifteen codes; the first step is 1.14 to 1.23 times the
        average (review stage decks).
      - major
-     - The Monte Carlo page states the average and this ratio beside it.
+     - The Monte Carlo page gives the step from codes 0000 and 1111, so the average over fifteen codes. The
+       first-step ratio is kept in this row and is not on that page.
      - ``make monte-carlo``.
    * - O9
      - With one half trimmed, the gain's upper sub-range at code 1111 rose by 0.85% against the differential
@@ -320,6 +323,10 @@ fix taken and the run that now covers it.
 
 Findings on the drawn stage
 ---------------------------
+
+The review of the drawn first stage (commit 06cc5f2, every converter bench on the extracted first stage)
+numbered its findings D1 to D13, and the rows below keep those numbers. D3, D5 to D8, D10, D11 and D13 are not
+fixed yet, and the rows they bear on stand on the pending list.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ design failure note "Random offset from the ZCD's second stage") needs about twi
 the held code keeps only 0.70/1.17 of the correction found at ss, 1.8 V and 27 C.
 
 Later fix: with both ZCD stages storing their offsets (design failure note "Random offset from the ZCD's second
-stage"), the offset before trim fell to about 1.7 mV of sigma at tt on the extracted stage (Monte Carlo page of
-the first stage), and the trim went back to the fine current of the P half alone, as the specification
-describes, on the same legs. The average step at the input is then 0.71 to 0.93 mV at tt on the extracted stage,
-and no search of the 29 sound draws at tt ended at 0000 or 1111.
+stage"), the offset before trim fell to 1.88 mV of sigma at tt on the extracted stage (page "First-stage
+offset under mismatch", written on commit 65134c1 with the drawing of commit b05c933), and the trim went back to
+the fine current of the P half alone, as the specification describes, on the same legs. The average step at the
+input is then 0.73 to 1.09 mV at tt, and no search of the 30 draws at tt ended at 0000 or 1111.

@@ -81,7 +81,7 @@ Layout: the wider devices made the cell 371.4 x 272.5 um. In the first drawing o
 got its strap beside Y's, which put 6.0 fF between Y and KN in the N half against 2.5 fF in the P half, and the N
 half's kick was 10 mV larger (88 to 91 mV against 78 to 80 mV). The straps of KN are now placed before all others,
 so Y's strap keeps its distance from them: 3.8 fF in both halves, kicks of 81 to 84 mV in both. The layout script
-prints every strap that could not keep the 2 um clearance; none does now.
+prints every strap that could not keep the 2 um clearance; none did at commit 5637aa3.
 
 Results. ``benches/mdac_tran.sp`` on the extracted netlist before the preset change (hand runs): no phase fault
 at ss, the last second edge at 44.5 ns of 48; none at tt; 2 at ff, both of the stuck kind of transfer 5 above.

@@ -13,5 +13,6 @@ step (same deck, schematic, tt). At 0.2 ns the fine ramp's end moves by up to ab
 transient to the next.
 
 Fix: none in the bench. The 0.2 ns step is the one every converter bench uses, and a 0.05 ns step costs about
-four times the CPU time. The Monte Carlo page says that its trimmed figures carry this ripple, about 0.5 mV at
-the input, and that its step figure is the average over fifteen codes.
+four times the CPU time. The trimmed figures of the Monte Carlo page carry this ripple, about 0.5 mV at the
+input, and its step figure is the average over fifteen codes (from codes 0000 and 1111). The page gives the
+codes it reads but does not state the ripple.

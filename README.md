@@ -73,15 +73,15 @@ Both stages of every ZCD now store their offsets during the auto-zero, and the p
 current of the first stage's P half alone, as the specification describes. On the extracted first stage the
 offset before trim has 1.88 to 2.24 mV of sigma over 30 draws of the Monte Carlo at each of tt, ss_cold and
 ff_hot (11.83 mV at tt before), every trim search ends inside the range (codes 0001 to 1011), and with the code
-found at 1.8 V and 27 C held at the corner the offset lies within -1.81 to +2.58 mV (`doc/monte_carlo.rst`, on
+found at 1.8 V and 27 C held at the corner the offset lies within -1.81 to +2.58 mV (page "First-stage offset under mismatch", on
 the drawing of commit b05c933).
 The converter still loses transfers on the drawn stage: the ZCD's second stage swings rail to rail under the
 preset's and the kick's overdrive and takes 2.2 to 4.7 ns an edge to recover on its drawn wiring (zcd_offset
 and zcd_transfer at the three corners, schematic ZCD with the extracted wiring). At ss_cold the
 largest transfers then end after their phase, and at ff_hot the coarse overshoot nearly equals the kick and a
 half can stick after it (design failure note "ZCD slow to recover from overdrive on the drawn wiring"). Every missed row stands on `signoff/pending` with its reason, and the design
-failure notes give the runs behind each cause. The crossed corners of the specification's ranges are recorded in
-`doc/crossed_corners.rst` for the drawing before this change.
+failure notes give the runs behind each cause. The crossed corners of the specification's ranges are recorded on the page
+"Crossed corners" for the drawing before this change.
 
 ## Set-up and use
 
@@ -104,9 +104,9 @@ Outside CI:
 
 | command | what it does |
 |---|---|
-| `make monte-carlo` | the first stage's offset bench (`benches/s1_offset.sp`, extracted stage 1 loaded by stage 2) on 30 mismatch draws at tt, ss_cold and ff_hot, with the production trim search at 1.8 V and 27 C and the code held at the corner; writes `doc/monte_carlo.rst` (18,300 s of CPU, about 40 minutes on 8 idle cores) |
+| `make monte-carlo` | the first stage's offset bench (`benches/s1_offset.sp`, extracted stage 1 loaded by stage 2) on 30 mismatch draws at tt, ss_cold and ff_hot, with the production trim search at 1.8 V and 27 C and the code held at the corner; writes `doc/monte_carlo.rst` (18,300 s of CPU, about 40 minutes on 8 idle cores, in the run on commit 65134c1 that wrote the page) |
 | `signoff sim sweeps/wakeup.toml wakeup --corner tt,ss_cold,ff_hot` | samples from the supply ramp to the first right code that stays right: 1, 3 and 1 at tt, ss_cold and ff_hot on the drawing of commit b05c933 |
-| `signoff sim sweeps/crossed.toml BENCH --corner C` | one bench at a crossed corner (`doc/crossed_corners.rst`) |
+| `signoff sim sweeps/crossed.toml BENCH --corner C` | one bench at a crossed corner (page "Crossed corners") |
 
 ## Benches
 
@@ -143,5 +143,5 @@ then found by bisection to 0.5 mV at the corner's supply and temperature, at the
 | tests/ | pytest tests of every measurement; `tests/cases/` holds the small decks and the behavioural stand-in they use; `tests/faults/` holds the planted faults |
 | layout/ | `mdac_cmff.tcl`, the Magic script that draws the first stage from the PDK's PCells (`make layout`) |
 | signoff/ | `vinca.toml` and `mdac_cmff.toml`, the locked limits copies `vinca.limits.toml` and `mdac_cmff.limits.toml`, and the open items `pending` |
-| sweeps/ | configurations run outside CI: `crossed.toml` (doc/crossed_corners.rst), `monte_carlo.toml` (doc/monte_carlo.rst), `wakeup.toml` |
+| sweeps/ | configurations run outside CI: `crossed.toml` (page "Crossed corners"), `monte_carlo.toml` (page "First-stage offset under mismatch"), `wakeup.toml` |
 | doc/ | datasheet, design review table, design notes, CPU time, one note for each design failure under `doc/failures/`, plots and their generators under `doc/plots/` |
