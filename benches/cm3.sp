@@ -23,6 +23,8 @@ save v(xadc.xs2.xmdac.xn) v(xadc.xs2.xmdac.yn) v(xadc.xs2.xmdac.zn) v(xadc.xs2.x
 save v(xadc.xs3.xmdac.xp) v(xadc.xs3.xmdac.yp) v(xadc.xs3.xmdac.zp) v(xadc.xs3.xmdac.en2p) v(xadc.xs3.xmdac.kickp)
 save v(xadc.xs3.xmdac.xn) v(xadc.xs3.xmdac.yn) v(xadc.xs3.xmdac.zn) v(xadc.xs3.xmdac.en2n) v(xadc.xs3.xmdac.kickn)
 save v(xadc.o3p) v(xadc.o3n)
+
+* common-mode measurement
 tran 0.1n 1100n 0 0.2n
 let cm3 = (v(xadc.o3p) + v(xadc.o3n)) / 2
 let ok = 1
@@ -48,6 +50,8 @@ if ok > 0
   echo cm_max_v = $&cmmax
   echo cm_min_v = $&cmmin
 end
+* end of common-mode measurement
+
 set wr_singlescale
 set wr_vecnames
 wrdata phase_probes.txt v(xadc.xs1.xmdac.xp) v(xadc.xs1.xmdac.yp) v(xadc.xs1.xmdac.zp) v(xadc.xs1.xmdac.en2p) v(xadc.xs1.xmdac.kickp) v(xadc.xs1.xmdac.xn) v(xadc.xs1.xmdac.yn) v(xadc.xs1.xmdac.zn) v(xadc.xs1.xmdac.en2n) v(xadc.xs1.xmdac.kickn) v(xadc.xs2.xmdac.xp) v(xadc.xs2.xmdac.yp) v(xadc.xs2.xmdac.zp) v(xadc.xs2.xmdac.en2p) v(xadc.xs2.xmdac.kickp) v(xadc.xs2.xmdac.xn) v(xadc.xs2.xmdac.yn) v(xadc.xs2.xmdac.zn) v(xadc.xs2.xmdac.en2n) v(xadc.xs2.xmdac.kickn) v(xadc.xs3.xmdac.xp) v(xadc.xs3.xmdac.yp) v(xadc.xs3.xmdac.zp) v(xadc.xs3.xmdac.en2p) v(xadc.xs3.xmdac.kickp) v(xadc.xs3.xmdac.xn) v(xadc.xs3.xmdac.yn) v(xadc.xs3.xmdac.zn) v(xadc.xs3.xmdac.en2n) v(xadc.xs3.xmdac.kickn)

@@ -43,6 +43,8 @@ CL7 f7 0 5f
 .control
 set num_threads=1
 save f1 f2 f3 f4 f5 f6 f7
+
+* threshold search
 let ok = 1
 let errmax = 0
 let thrs = vector(8)
@@ -92,5 +94,6 @@ if ok > 0
     let k = k + 1
   end
 end
+* end of threshold search
 .endc
 .end

@@ -51,6 +51,8 @@ CLF f4 0 5f
 .control
 set num_threads=1
 save dh f4
+
+* threshold search
 let cmlist = vector(3)*0.1 + 0.8
 let thr0 = vector(3)
 let thr2 = vector(3)
@@ -128,5 +130,6 @@ if ok > 0
   echo "thr200_cm090_mv = $&e"
   echo "thr200_cm100_mv = $&f"
 end
+* end of threshold search
 .endc
 .end

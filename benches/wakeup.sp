@@ -11,9 +11,12 @@ vinn inn_drive 0 dc {0.9-0.2125/2}
 * that stays right to the end.
 .control
 set num_threads=1
+
+* wake-up count
 tran 0.1n 1520n 0 0.2n uic
 let samples = 12
 let right = vector(samples)*0
+let ok = 1
 let k = 0
 while k < samples
   let t = (k + 3) * 100n + 8n
@@ -21,7 +24,11 @@ while k < samples
   let weight = 1
   let bit = 0
   while bit < 6
+    let level = -1
     meas tran level find v(d$&bit) at=$&t
+    if level < -0.5
+      let ok = 0
+    end
     if level > 0.9
       let code = code + weight
     end
@@ -43,8 +50,9 @@ while k >= 0
   let wake = k
   let k = k - 1
 end
-if wake < samples - 2
+if (ok > 0) and (wake < samples - 2)
   echo wake_cycles = $&wake
 end
+* end of wake-up count
 .endc
 .end

@@ -109,8 +109,11 @@ XSBC probe vdd xa.g2b 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 set num_threads=1
 save vdd x y z zb i(vddz) xz.g2a xz.g2b probe i(vprb)
 
-* auto-zero loop gain, one run for each injection
+* auto-zero loop gain, the copy's own switch opened
 alter m.xa.xsbn.msky130_fd_pr__nfet_01v8_lvt m=1e-9
+
+* loop gain measurement
+* one AC run for each injection
 ac dec 50 1meg 100g
 let vinj = v(probe)
 let iinj = i(vprb)
@@ -123,13 +126,20 @@ let ishunt = i(vprb)
 let loop = -1/(1 - 1/(2*(ac1.iinj*vshunt - ac1.vinj*ishunt) + ac1.vinj + ishunt))
 let loopmag = mag(loop)
 let loopdeg = 180/pi*cph(loop)
-let zcd_az_gain_db = db(loopmag[0])
+* A loop that starts out inverted is positive feedback, and its phase at crossover would read as a
+* large margin, so it gets no figure.
+let funity = -1
 meas ac funity when loopmag=1 fall=1
-meas ac degunity find loopdeg at=funity
-let zcd_az_ugf_mhz = funity/1e6
-let zcd_az_pm_deg = 180 + degunity
-print zcd_az_gain_db zcd_az_ugf_mhz zcd_az_pm_deg
+if (funity > 0) and (abs(loopdeg[0]) < 90)
+  meas ac degunity find loopdeg at=funity
+  let zcd_az_gain_db = db(loopmag[0])
+  let zcd_az_ugf_mhz = funity/1e6
+  let zcd_az_pm_deg = 180 + degunity
+  print zcd_az_gain_db zcd_az_ugf_mhz zcd_az_pm_deg
+end
+* end of loop gain measurement
 
+* transient measurements
 tran 0.02n 1600n 0 0.05n
 let half = v(vdd)[0]/2
 let xy = v(x) - v(y)
@@ -158,25 +168,42 @@ meas tran tzb when v(zb)=half fall=1 from=355n to=364.5n
 let zcd_delay_ns = 1e9*(tzb - tcross)
 print zcd_delay_ns
 
-* fall overdrive: Z must fall within 5 ns of the kick crossing
+* fall overdrive
+* A step counts when Z is high at the kick crossing and falls within 5 ns of it. Z low at the
+* crossing means a late or stuck comparator, not a fast one.
 let step = vector(12)
 let fell = 0*step
+let kicks = 0
 let k = 0
 foreach mv 1 2 3 4 5 6 7 8 10 12 15 20
   let t0 = 464n + k*100n
   let t1 = t0 + 2n
+  let tkick = 0
+  let zkick = 0
   meas tran tkick when v(x)=v(y) fall=1 from=$&t0 to=$&t1
-  let t5 = tkick + 5n
-  meas tran zlow min v(z) from=$&tkick to=$&t5
-  if zlow < half
-    let fell[k] = 1
+  if tkick > 0
+    let kicks = kicks + 1
+    let t5 = tkick + 5n
+    meas tran zkick find v(z) at=$&tkick
+    meas tran zlow min v(z) from=$&tkick to=$&t5
+    if (zkick > half) and (zlow < half)
+      let fell[k] = 1
+    end
   end
   let step[k] = $mv
   let k = k + 1
 end
-meas tran tfell when v(z)=half fall=1 from=$&tkick to=1598n
-let zcd_fall_delay_ns = 1e9*(tfell - tkick)
-print zcd_fall_delay_ns
+
+* fall delay of the largest step
+if (kicks = 12) and (zkick > half)
+  let tfell = 0
+  meas tran tfell when v(z)=half fall=1 from=$&tkick to=1598n
+  if tfell > tkick
+    let zcd_fall_delay_ns = 1e9*(tfell - tkick)
+    print zcd_fall_delay_ns
+  end
+end
+
 * smallest step from which every larger one falls in time
 let j = length(step) - 1
 let zcd_fall_od_mv = -1
@@ -187,25 +214,37 @@ while j >= 0
   let zcd_fall_od_mv = step[j]
   let j = j - 1
 end
-if zcd_fall_od_mv > 0
+if (kicks = 12) and (zcd_fall_od_mv > 0)
   print zcd_fall_od_mv
 end
 
-* auto-zero settling: G2A - G2B against its value at the end of the last auto-zero, which is the
-* periodic steady state. The operating point is not, because the bias block's ZCD current moves a
-* little once the ZCD switches. The error at the end of each earlier auto-zero is kept, and the time
-* from the start of the phase after which it stays under 10 uV.
+* auto-zero settling
+* G2A - G2B is compared with its value at the end of the last auto-zero, which is the periodic
+* steady state. The operating point is not, because the bias block's ZCD current moves a little once
+* the ZCD switches. The error at the end of each earlier auto-zero is kept, and the time from the
+* start of the phase after which it stays under 10 uV. A phase that ends above 10 uV has not
+* settled and withholds the settling time.
 let stored = v(xz.g2a) - v(xz.g2b)
 meas tran azfinal find stored at=1547.9n
 let azerr = abs(stored - azfinal)
+let found = 1
+let settled = 1
 let worst = 0
 let slowest = 0
 let k = 1
 while k < 15
   let tstart = k*100n
   let tend = tstart + 47.9n
+  let azend = -1
+  let tsettle = tstart
   meas tran azend find azerr at=$&tend
   meas tran tsettle when azerr=10u cross=last from=$&tstart to=$&tend
+  if azend < 0
+    let found = 0
+  end
+  if azend >= 10u
+    let settled = 0
+  end
   if azend > worst
     let worst = azend
   end
@@ -214,13 +253,21 @@ while k < 15
   end
   let k = k + 1
 end
-let zcd_az_error_uv = 1e6*worst
-let zcd_az_settle_ns = 1e9*slowest
-print zcd_az_error_uv zcd_az_settle_ns
+if found > 0
+  let zcd_az_error_uv = 1e6*worst
+  print zcd_az_error_uv
+  if settled > 0
+    let zcd_az_settle_ns = 1e9*slowest
+    print zcd_az_settle_ns
+  end
+end
 
 * supply current of the ZCD, averaged over fifteen cycles
 meas tran iavg avg i(vddz) from=100n to=1600n
-let zcd_idd_ua = 1e6*iavg
-print zcd_idd_ua
+if time[length(time) - 1] > 1599.9n
+  let zcd_idd_ua = 1e6*iavg
+  print zcd_idd_ua
+end
+* end of transient measurements
 .endc
 .end

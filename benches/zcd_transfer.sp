@@ -44,6 +44,8 @@ CWT2 xz.tail2 0 26f
 .control
 set num_threads=1
 save vdd x y z i(vddz)
+
+* edge measurements
 tran 0.02n 200n 0 0.05n
 let half = v(vdd)[0]/2
 let xy = v(x) - v(y)
@@ -51,16 +53,28 @@ let xy = v(x) - v(y)
 * second cycle: coarse edge, fall after the kick, fine edge
 meas tran tcoarse when xy=0 rise=1 from=170n to=177n
 meas tran zcoarse when v(z)=half rise=1 from=170n to=190n
-meas tran zfall when v(z)=half fall=1 from=179.8n to=199.8n
+let zcd_coarse_ns = 1e9*(zcoarse - tcoarse)
+print zcd_coarse_ns
+
+* Z must be high when the kick starts, or the fall it finds is not the kick's
+let zkick = 0
+meas tran zkick find v(z) at=179.8n
+if zkick > half
+  meas tran zfall when v(z)=half fall=1 from=179.8n to=199.8n
+  let zcd_kick_fall_ns = 1e9*(zfall - 179.8n)
+  print zcd_kick_fall_ns
+end
+
 meas tran tfine when xy=0 rise=1 from=184n to=199.8n
 meas tran zfine when v(z)=half rise=1 from=184n to=199.8n
-let zcd_coarse_ns = 1e9*(zcoarse - tcoarse)
-let zcd_kick_fall_ns = 1e9*(zfall - 179.8n)
 let zcd_fine_ns = 1e9*(zfine - tfine)
-print zcd_coarse_ns zcd_kick_fall_ns zcd_fine_ns
+print zcd_fine_ns
 
 meas tran iavg avg i(vddz) from=100n to=200n
-let zcd_transfer_idd_ua = 1e6*iavg
-print zcd_transfer_idd_ua
+if time[length(time) - 1] > 199.9n
+  let zcd_transfer_idd_ua = 1e6*iavg
+  print zcd_transfer_idd_ua
+end
+* end of edge measurements
 .endc
 .end
