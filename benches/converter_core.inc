@@ -7,16 +7,13 @@ vsupply supply_source 0 {vdd}
 rsupply supply_source vdd 1
 csupply vdd 0 4n
 
-* references, each with on-chip decoupling
+* references
 vcm_source vcm_drive 0 0.9
 rcm vcm_drive vcm 50
-ccm vcm 0 5p
 vrefp_source refp_drive 0 1.3
 rrefp refp_drive vrefp 50
-crefp vrefp 0 5p
 vrefn_source refn_drive 0 0.5
 rrefn refn_drive vrefn 50
-crefn vrefn 0 5p
 
 * phases: 48 ns high, 2 ns gaps, PH1 first
 vph1 ph1_drive 0 pulse(0 {vdd} 1.95n 100p 100p 47.9n 100n)

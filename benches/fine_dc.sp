@@ -1,7 +1,7 @@
 * fine ramp source current and output resistance against output voltage, trim 1000
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .param vdd=1.8
+* corner models, temperature and supply from a header like signoff's, named by SIGNOFF_HEADER
+.include $SIGNOFF_HEADER
 .include ../spice/csrc.spice
 .include ../spice/bias.spice
 VDD vdd 0 {vdd}

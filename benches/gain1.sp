@@ -2,6 +2,11 @@
 .param vdd=1.8
 .include ../spice/mdac_cmff.spice
 .include ../spice/bias.spice
+.include ../spice/ladder.spice
+.include ../spice/subadc.spice
+.include ../spice/stage.spice
+.include ../spice/stage4_load.spice
+.include ../spice/refcap.spice
 
 * supply and references
 VDD vdd 0 {vdd}
@@ -11,10 +16,10 @@ VRP vrefp_src 0 1.3
 RRP vrefp_src vrefp 50
 VRN vrefn_src 0 0.5
 RRN vrefn_src vrefn 50
-* decoupling that the top level provides, 2 pF each
-XDCM vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XDRP vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XDRN vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* on-chip decoupling of the macro
+XDCM vcm 0 refcap
+XDRP vrefp 0 refcap
+XDRN vrefn 0 refcap
 
 * clocks, stage 1 samples on PH1
 VPH1 ph1_src 0 pulse({vdd} 0 49n 0.1n 0.1n 51.9n 100n)
@@ -27,25 +32,26 @@ XBIAS vdd 0 vrefp vrefn iramp1 iramp2 iramp3 izcd1 izcd2 izcd3 bias
 XD3P iramp3 iramp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XD3N izcd3 izcd3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* comparator taps for the sub-ADCs of stages 2 and 3
+XLAD vdd 0 vrefp vrefn t06 t07 t08 t09 t10 t11 t12 ladder
+
 * Inputs at 0.9 V common mode, one a cycle, with the sub-ADC decision forced so that each sub-range
-* is measured over the whole residue range. For each trim code the six full-scale points (-0.7 and
-* +0.7 V of residue in each sub-range) run as one chain of alternating sign. At the mid code a point
+* is measured over the whole residue range. For each trim code the six full-scale points (-0.8 and
+* +0.8 V of residue in each sub-range) run as one chain of alternating sign. At the mid code a point
 * near zero residue follows in each sub-range, each after a full-scale residue of the opposite sign,
 * so every counted transfer starts from the worst history. Cycle 0 is a start-up precursor.
-VINP vinp_src 0 pwl(0 1.275 99.5n 1.275 99.7n 0.525 199.5n 0.525 199.7n 0.875 299.5n 0.875 299.7n 0.725 399.5n 0.725
-+ 399.7n 1.075 499.5n 1.075 499.7n 0.925 599.5n 0.925 599.7n 1.275 699.5n 1.275 699.7n 0.675 799.5n
-+ 0.675 799.7n 0.725 899.5n 0.725 899.7n 0.925 999.5n 0.925 999.7n 1.275 1099.5n 1.275 1099.7n 1.075
-+ 1199.5n 1.075 1199.7n 1.275 1299.5n 1.275 1299.7n 0.525 1399.5n 0.525 1399.7n 0.875 1499.5n 0.875
-+ 1499.7n 0.725 1599.5n 0.725 1599.7n 1.075 1699.5n 1.075 1699.7n 0.925 1799.5n 0.925 1799.7n 1.275
-+ 1899.5n 1.275 1899.7n 0.525 1999.5n 0.525 1999.7n 0.875 2099.5n 0.875 2099.7n 0.725 2199.5n 0.725
-+ 2199.7n 1.075 2299.5n 1.075 2299.7n 0.925 2399.5n 0.925 2399.7n 1.275)
-VINN vinn_src 0 pwl(0 0.525 99.5n 0.525 99.7n 1.275 199.5n 1.275 199.7n 0.925 299.5n 0.925 299.7n 1.075 399.5n 1.075
-+ 399.7n 0.725 499.5n 0.725 499.7n 0.875 599.5n 0.875 599.7n 0.525 699.5n 0.525 699.7n 1.125 799.5n
-+ 1.125 799.7n 1.075 899.5n 1.075 899.7n 0.875 999.5n 0.875 999.7n 0.525 1099.5n 0.525 1099.7n 0.725
-+ 1199.5n 0.725 1199.7n 0.525 1299.5n 0.525 1299.7n 1.275 1399.5n 1.275 1399.7n 0.925 1499.5n 0.925
-+ 1499.7n 1.075 1599.5n 1.075 1599.7n 0.725 1699.5n 0.725 1699.7n 0.875 1799.5n 0.875 1799.7n 0.525
-+ 1899.5n 0.525 1899.7n 1.275 1999.5n 1.275 1999.7n 0.925 2099.5n 0.925 2099.7n 1.075 2199.5n 1.075
-+ 2199.7n 0.725 2299.5n 0.725 2299.7n 0.875 2399.5n 0.875 2399.7n 0.525)
+VINP vinp_src 0 pwl(0 1.3 99.5n 1.3 99.7n 0.5 199.5n 0.5 199.7n 0.9 299.5n 0.9 299.7n 0.7 399.5n 0.7 399.7n
++ 1.1 499.5n 1.1 499.7n 0.9 599.5n 0.9 599.7n 1.3 699.5n 1.3 699.7n 0.675 799.5n 0.675 799.7n 0.7 899.5n 0.7
++ 899.7n 0.925 999.5n 0.925 999.7n 1.3 1099.5n 1.3 1099.7n 1.075 1199.5n 1.075 1199.7n 1.3 1299.5n 1.3 1299.7n
++ 0.5 1399.5n 0.5 1399.7n 0.9 1499.5n 0.9 1499.7n 0.7 1599.5n 0.7 1599.7n 1.1 1699.5n 1.1 1699.7n 0.9 1799.5n
++ 0.9 1799.7n 1.3 1899.5n 1.3 1899.7n 0.5 1999.5n 0.5 1999.7n 0.9 2099.5n 0.9 2099.7n 0.7 2199.5n 0.7 2199.7n
++ 1.1 2299.5n 1.1 2299.7n 0.9 2399.5n 0.9 2399.7n 1.3)
+VINN vinn_src 0 pwl(0 0.5 99.5n 0.5 99.7n 1.3 199.5n 1.3 199.7n 0.9 299.5n 0.9 299.7n 1.1 399.5n 1.1 399.7n
++ 0.7 499.5n 0.7 499.7n 0.9 599.5n 0.9 599.7n 0.5 699.5n 0.5 699.7n 1.125 799.5n 1.125 799.7n 1.1 899.5n 1.1
++ 899.7n 0.875 999.5n 0.875 999.7n 0.5 1099.5n 0.5 1099.7n 0.725 1199.5n 0.725 1199.7n 0.5 1299.5n 0.5 1299.7n
++ 1.3 1399.5n 1.3 1399.7n 0.9 1499.5n 0.9 1499.7n 1.1 1599.5n 1.1 1599.7n 0.7 1699.5n 0.7 1699.7n 0.9 1799.5n
++ 0.9 1799.7n 0.5 1899.5n 0.5 1899.7n 1.3 1999.5n 1.3 1999.7n 0.9 2099.5n 0.9 2099.7n 1.1 2199.5n 1.1 2199.7n
++ 0.7 2299.5n 0.7 2299.7n 0.9 2399.5n 0.9 2399.7n 0.5)
 RINP vinp_src vinp 50
 RINN vinn_src vinn 50
 
@@ -71,17 +77,17 @@ RT1 trim1_src trim1 1k
 RT0 trim0_src trim0 1k
 
 XDUT vdd 0 vinp vinn voutp voutn vcm vrefp vrefn ph1 ph2 dup dmid ddn iramp1 izcd1 trim3 trim2 trim1 trim0 mdac_cmff
-* stage 2 sub-ADC comparator inputs
-CSUBP voutp 0 20f
-CSUBN voutn 0 20f
 
-* stage 2, sampling while stage 1 transfers
+* stage 2 with its sub-ADC, sampling while stage 1 transfers
 VTH trim_hi 0 {vdd}
-RL2MID trim_hi l2mid 1k
-XLOAD vdd 0 voutp voutn l2outp l2outn vcm vrefp vrefn ph2 ph1 0 l2mid 0 iramp2 izcd2 trim_hi 0 0 0 mdac_cmff
-* stage 3 input, lumped
-CL3P l2outp 0 430f
-CL3N l2outn 0 430f
+XLOAD vdd 0 voutp voutn l2outp l2outn vcm vrefp vrefn t10 t08 ph2 ph1 iramp2 izcd2 trim_hi 0 0 0 l2h l2l stage
+
+* stage 3 input (C1 and CMFF caps behind their switches) and its sub-ADC
+XL3 vdd 0 l2outp l2outn vcm ph1 ph2 stage4_load
+XSUB3 vdd 0 l2outp l2outn t10 t08 vcm ph1 ph2 l3up l3mid l3dn l3h l3l subadc
+CL3UP l3up 0 3f
+CL3MID l3mid 0 3f
+CL3DN l3dn 0 3f
 
 .control
 set num_threads=1

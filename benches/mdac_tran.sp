@@ -1,7 +1,14 @@
 * mdac_cmff stage 1 transfers, loaded by a second stage
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
+* corner models, temperature and supply from a header like signoff's, named by SIGNOFF_HEADER
+.include $SIGNOFF_HEADER
 .include ../spice/mdac_cmff.spice
+.include ../spice/bias.spice
+.include ../spice/ladder.spice
+.include ../spice/subadc.spice
+.include ../spice/stage.spice
+.include ../spice/stage4_load.spice
+.include ../spice/refcap.spice
 
 * supply and references
 VDD vdd 0 {vdd}
@@ -11,10 +18,10 @@ VRP vrefp_src 0 1.3
 RRP vrefp_src vrefp 50
 VRN vrefn_src 0 0.5
 RRN vrefn_src vrefn 50
-* decoupling that the top level provides, 2 pF each
-XDCM vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XDRP vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XDRN vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* on-chip decoupling of the macro
+XDCM vcm 0 refcap
+XDRP vrefp 0 refcap
+XDRN vrefn 0 refcap
 
 * clocks, stage 1 samples on PH1
 VPH1 ph1_src 0 pulse({vdd} 0 49n 0.1n 0.1n 51.9n 100n)
@@ -22,11 +29,13 @@ RPH1 ph1_src ph1 50
 VPH2 ph2_src 0 pulse(0 {vdd} 51n 0.1n 0.1n 47.9n 100n)
 RPH2 ph2_src ph2 50
 
-* bias currents
-IRAMP1 iramp1 0 10u
-IZCD1 vdd izcd1 10u
-IRAMP2 iramp2 0 10u
-IZCD2 vdd izcd2 10u
+* bias block, its stage-3 outputs into mirror diodes like those of a stage
+XBIAS vdd 0 vrefp vrefn iramp1 iramp2 iramp3 izcd1 izcd2 izcd3 bias
+XD3P iramp3 iramp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XD3N izcd3 izcd3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* comparator taps for the sub-ADCs of stages 2 and 3
+XLAD vdd 0 vrefp vrefn t06 t07 t08 t09 t10 t11 t12 ladder
 
 * one input a cycle: differential 0.05, 0.5, -0.5, 0.75 and -0.75 V at 0.9 V common mode,
 * then 0.1 V at 0.8 V and -0.1 V at 1.0 V. The first cycle repeats the first input and is not
@@ -52,16 +61,16 @@ RT1 0 trim1 1k
 RT0 0 trim0 1k
 
 XDUT vdd 0 vinp vinn voutp voutn vcm vrefp vrefn ph1 ph2 dup dmid ddn iramp1 izcd1 trim3 trim2 trim1 trim0 mdac_cmff
-* stage 2 sub-ADC comparator inputs
-CSUBP voutp 0 20f
-CSUBN voutn 0 20f
 
-* stage 2, sampling while stage 1 transfers
-RL2MID trim_hi l2mid 1k
-XLOAD vdd 0 voutp voutn l2outp l2outn vcm vrefp vrefn ph2 ph1 0 l2mid 0 iramp2 izcd2 trim_hi 0 0 0 mdac_cmff
-* stage 3 input, lumped
-CL3P l2outp 0 430f
-CL3N l2outn 0 430f
+* stage 2 with its sub-ADC, sampling while stage 1 transfers
+XLOAD vdd 0 voutp voutn l2outp l2outn vcm vrefp vrefn t10 t08 ph2 ph1 iramp2 izcd2 trim_hi 0 0 0 l2h l2l stage
+
+* stage 3 input (C1 and CMFF caps behind their switches) and its sub-ADC
+XL3 vdd 0 l2outp l2outn vcm ph1 ph2 stage4_load
+XSUB3 vdd 0 l2outp l2outn t10 t08 vcm ph1 ph2 l3up l3mid l3dn l3h l3l subadc
+CL3UP l3up 0 3f
+CL3MID l3mid 0 3f
+CL3DN l3dn 0 3f
 
 .control
 set num_threads=1

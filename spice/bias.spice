@@ -80,4 +80,20 @@ XMK2 IRAMP2 CB MS2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 XMD3 MS3 MD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK3 IRAMP3 CB MS3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* wire estimates at 0.2 fF/um
+* core gates across the block, 50 um, and the resistor and start-up nodes, 10 um
+Cw_nb NB VSS 10f
+Cw_pb PB VSS 10f
+Cw_rs RS VSS 2f
+Cw_startup STARTUP VSS 2f
+* regulation loop, 40 um from the amplifier to the PMOS and its copies, 10 to 15 um inside the amplifier
+Cw_gate GATE VSS 8f
+Cw_sense SENSE VSS 8f
+Cw_ad1 AD1 VSS 3f
+Cw_atail ATAIL VSS 2f
+Cw_cz CZ VSS 2f
+* mirror and cascode gates along the four output legs, 60 um
+Cw_md MD VSS 12f
+Cw_cb CB VSS 12f
+
 .ends bias

@@ -41,7 +41,7 @@ XFNP2 FIRE TRKD FNS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 
 * gate hold and tap sampling
 * Order in the sampling phase: gates held, taps on, then at its end gates released, taps off.
-* 1/0.15 n, 2/0.15 p: switch gates of seven latches
+* 0.5/0.15 n, 1/0.15 p (1/0.15 n, 2/0.15 p for HOLDB, TAPONB and TAPON): switch gates of seven latches
 XH1N SMPB PHS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XH1P SMPB PHS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XH2N SMPD SMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

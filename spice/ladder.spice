@@ -23,4 +23,13 @@ XC10 T10 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC11 T11 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC12 T12 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
+* wire estimates at 0.2 fF/um, 20 um from each string node to its capacitor
+Cw_t06 T06 VSS 4f
+Cw_t07 T07 VSS 4f
+Cw_t08 T08 VSS 4f
+Cw_t09 T09 VSS 4f
+Cw_t10 T10 VSS 4f
+Cw_t11 T11 VSS 4f
+Cw_t12 T12 VSS 4f
+
 .ends ladder

@@ -86,8 +86,8 @@ def test_schedule_has_every_counted_transfer_after_an_opposite_full_scale():
     assert sorted({dac for dac, _ in groups}) == [-0.8, 0.0, 0.8]
     assert {len(set(inputs)) for (_, code), inputs in groups.items() if code == 8} == {3}
     assert {len(set(inputs)) for (_, code), inputs in groups.items() if code != 8} == {2}
-    assert min(residues[k] for k in counted(rows)) == pytest.approx(-0.7)
-    assert max(residues[k] for k in counted(rows)) == pytest.approx(0.7)
+    assert min(residues[k] for k in counted(rows)) == pytest.approx(-0.8)
+    assert max(residues[k] for k in counted(rows)) == pytest.approx(0.8)
 
 
 def test_ideal_residues_give_exactly_two(tmp_path):
@@ -104,21 +104,21 @@ def test_a_uniform_gain_is_read_with_its_size_and_sign(tmp_path, scale, gain, er
 
 
 def test_one_low_middle_point_gives_both_extremes(tmp_path):
-    # Input -0.45 V on the lower DAC level: slopes to -0.75 V and -0.05 V become 0.594/0.3 and 0.806/0.4.
+    # Input -0.45 V on the lower DAC level: slopes to -0.8 V and 0 V become 0.6937/0.35 and 0.9063/0.45.
     rows = schedule()
     res = ideal(rows)
     (target,) = [k for k in counted(rows) if rows[k] == (-0.45, -0.8, 8)]
-    res[target] -= 6e-3
+    res[target] -= 6.3e-3
     figures, _ = run(tmp_path, rows, res)
-    assert figures == pytest.approx({"gain_min": 1.98, "gain_max": 2.015, "gain_error_pct": 1.0}, abs=1e-6)
+    assert figures == pytest.approx({"gain_min": 1.982, "gain_max": 2.014, "gain_error_pct": 0.9}, abs=1e-6)
 
 
 def test_a_chord_at_an_end_code_is_read(tmp_path):
-    # Codes 0000 and 1111 have the two full-scale points of each sub-range: 1.4 V less 7 mV over 0.7 V.
+    # Codes 0000 and 1111 have the two full-scale points of each sub-range: 1.6 V less 8 mV over 0.8 V.
     rows = schedule()
     res = ideal(rows)
-    (target,) = [k for k in counted(rows) if rows[k] == (0.75, 0.8, 15)]
-    res[target] -= 7e-3
+    (target,) = [k for k in counted(rows) if rows[k] == (0.8, 0.8, 15)]
+    res[target] -= 8e-3
     figures, _ = run(tmp_path, rows, res)
     assert figures == pytest.approx({"gain_min": 1.99, "gain_max": 2.0, "gain_error_pct": 0.5}, abs=1e-6)
 
@@ -137,12 +137,12 @@ def reference(rows, res):
 
 def test_the_worst_slope_wins_in_either_order(tmp_path):
     rows = schedule()
-    ends = [k for k in counted(rows) if rows[k] in ((-0.75, -0.8, 8), (0.75, 0.8, 15))]
+    ends = [k for k in counted(rows) if rows[k] in ((-0.8, -0.8, 8), (0.8, 0.8, 15))]
     assert len(ends) == 2
-    # 9 mV over the 0.3 V step below the middle point is 1.5%, over the 0.7 V chord of code 1111 0.643%
-    for big, small, error in ((ends[0], ends[1], 1.5), (ends[1], ends[0], 100 * 9e-3 / 0.7 / 2)):
+    # 8.4 mV over the 0.35 V step below the middle point is 1.2%, over the 0.8 V chord of code 1111 0.525%
+    for big, small, error in ((ends[0], ends[1], 1.2), (ends[1], ends[0], 0.525)):
         res = ideal(rows)
-        res[big] -= 9e-3
+        res[big] -= 8.4e-3
         res[small] += 3e-3
         figures, _ = run(tmp_path, rows, res)
         assert figures == pytest.approx(reference(rows, res), abs=1e-6)
