@@ -76,6 +76,7 @@ CL3DN l3dn 0 3f
 set num_threads=1
 save vdd temper_probe voutp voutn xdut.zp xdut.zn xdut.en2p xdut.en2n
 
+* offset measurement
 * Vectors that must outlive a transient are made here, before the first analysis, because ngspice keeps
 * them in the constant plot only then. Later ones belong to the plot of the transient that made them.
 let trim_vdd = 1.8
@@ -90,6 +91,7 @@ let at_trim_point = 0
 let found_step = 1
 let faults = 0
 let wrong = 0
+let missing = 0
 let step = 0
 
 * Steps 0 to 2 run codes 1000, 0000 and 1111 at the corner. Steps 3 to 6 are the trim search at the trim
@@ -157,6 +159,19 @@ while step < 8
 
   if reuse < 0
     tran 0.2n 300n 0 0.2n
+
+    * A read of a node that is not in the run fails with a message and leaves the old vector in place, so
+    * the nodes are looked up first and a missing one withholds the figures.
+    let nodes = 0
+    foreach node vdd temper_probe voutp voutn xdut.zp xdut.zn xdut.en2p xdut.en2n
+      let points = 0
+      let points = length(v($node))
+      let nodes = nodes + (points gt 0)
+    end
+    if nodes < 7.5
+      let missing = missing + 1
+    end
+
     meas tran outp_end find v(voutp) at=298.5n
     meas tran outn_end find v(voutn) at=298.5n
     let residue[step] = outp_end - outn_end
@@ -220,9 +235,13 @@ while step < 8
   let step = step + 1
 end
 
+if missing > 0
+  echo "s1_offset withheld: $&missing transients lacked a node that the measurement reads"
+end
 if wrong > 0
   echo "s1_offset withheld: $&wrong transients ran away from their supply or temperature"
-else
+end
+if (missing < 0.5) and (wrong < 0.5)
   let pretrim_mv = -1000*residue[0]/2
   let step_mv = 1000*(residue[2] - residue[1])/30
   let pretrim_trim_point_mv = -1000*residue[3]/2
@@ -232,5 +251,6 @@ else
   print pretrim_mv step_mv pretrim_trim_point_mv trim_code trimmed_mv phase_faults
 end
 echo "s1_offset sequence ended"
+* end of offset measurement
 .endc
 .end
