@@ -67,63 +67,63 @@ Results
      - cm3 at input common mode 0.8 V (V, 0.84 to 0.96), phase faults
    * - ff_lowv_hot
      - 9.74
-     - 64.2 (42.9 dB loop gain)
+     - 64.2
      - -6.3 (1.14 ns)
      - 16.7
      - 22.4
      - 0.913 to 0.914, 0
    * - ss_highv_cold
      - 9.04
-     - 75.0 (49.7 dB loop gain)
+     - 75.0
      - -3.4 (1.10 ns)
      - 4.2
      - 20.2
      - 0.925 to 0.925, 0
    * - ss_cold_rclow
      - 10.18
-     - 75.6 (27.7 dB loop gain)
+     - 75.6
      - -0.4 (1.28 ns)
      - 5.6
      - 16.3
      - 0.940 to 0.941, 0
    * - ff_hot_rchigh
      - 8.32
-     - 65.5 (47.0 dB loop gain)
+     - 65.5
      - -9.3 (1.06 ns)
      - 15.6
      - 20.8
      - 0.897 to 0.897, 0
    * - sf_cold
      - 8.72
-     - 75.3 (43.6 dB loop gain)
+     - 75.3
      - -2.6 (1.02 ns)
      - 2.2
      - 22.6
      - 0.926 to 0.927, 0
    * - sf_hot
      - 9.61
-     - 66.5 (46.4 dB loop gain)
+     - 66.5
      - -5.6 (1.13 ns)
      - 0.2
      - 23.9
      - 0.917 to 0.918, 0
    * - fs_cold
      - 8.52
-     - 71.6 (48.7 dB loop gain)
+     - 71.6
      - -3.6 (1.11 ns)
      - 2.5
      - 15.5
      - 0.919 to 0.920, 0
    * - fs_hot
      - 9.55
-     - 63.3 (45.1 dB loop gain)
+     - 63.3
      - -7.5 (1.26 ns)
      - 7.5
      - 19.4
      - 0.915 to 0.916, 0
 
 The ZCD column gives its offset after auto-zero and, in brackets, its delay. The stability column gives the
-phase margin and, in brackets, the loop's DC gain. The cm3 column gives the lowest and highest third-stage residue
+phase margin. The cm3 column gives the lowest and highest third-stage residue
 common mode over the eight inputs and the phase faults of the run.
 
 The strongarm_cm run at ss_highv_cold did not finish within its time-out under signoff twice, on a machine that
@@ -138,13 +138,17 @@ No block stopped working at any crossing. Every bias, stability, flash and conve
 the converter made no phase fault. Two things came out that the locked corners do not show as plainly:
 
 - The comparators' threshold moves by 16.7 mV at ff_lowv_hot and 15.6 mV at ff_hot_rchigh against the project's
-  10 mV, as at ff_hot. At the cold crossings it stays within 2.2 to 5.6 mV, at the skewed hot ones it is 0.2 mV
-(sf_hot) and 7.5 mV (fs_hot), and at ff_hot_rchigh the movement is
-  not monotonic in common mode (1.6, 10.1 and 1.2 mV at 0.8, 0.9 and 1.0 V). This is the comparator fault that
-  stands on the pending list as comparator_cm_shift, and no new row was added for it.
-- At ss_cold_rclow the ramp-reference loop has 27.7 dB of DC gain, against 43 to 50 dB elsewhere, because the
-  low resistor asks for more current through the regulating PMOS at 1.62 V. The loop stays stable (75.6 degrees),
-  and the 4% error it leaves in the ramp current is common to both halves.
+  10 mV, as at ff_hot. At the cold crossings it stays within 2.2 to 5.6 mV, at the skewed hot ones it is
+  0.2 mV (sf_hot) and 7.5 mV (fs_hot), and at ff_hot_rchigh the movement is not monotonic in common mode (1.6,
+  10.1 and 1.2 mV at 0.8, 0.9 and 1.0 V). This is the comparator fault that stands on the pending list as
+  comparator_cm_shift, and no new row was added for it.
+- The ramp-reference loop's DC gain is lowest at ss_cold_rclow, where the low resistor asks for more current
+  through the regulating PMOS at 1.62 V. The stability bench of commit 0e956b8 read it off the closed loop,
+  which misses the amplifier's common-mode path and gave 27.7 dB there. With the loop broken by a Tian probe
+  and the stages' own bias pins on the block (``signoff sim sweeps/crossed.toml stability`` at all eight
+  crossings, commit 011b650, schematic), it is 40.6 dB at ss_cold_rclow and 43.5 to 50.5 dB elsewhere, and the
+  phase margin is 62.4 (fs_hot) to 74.4 degrees (sf_cold). The 1% error that 40.6 dB leaves in the ramp
+  current is common to both halves.
 
 These converter runs were made on the schematic.
 

@@ -270,8 +270,8 @@ its tracks and SP and SN. Y and KN share 3.8 fF in each half, in parallel with C
 the guard ring and stubs of each single-finger device, which only a drawing with shared diffusion and tap rows
 would remove.
 
-``benches/mdac_tran.sp`` on the extracted netlist of commit 5637aa3 (hand runs in ngspice with its ideal 10 uA
-bias currents and typical resistors and capacitors): at tt two ZCD edges in each half in every one of the 7
+``benches/mdac_tran.sp`` on the extracted netlist of commit 5637aa3 (hand runs in ngspice with the ideal 10 uA
+bias currents and typical resistors and capacitors that the deck had then): at tt two ZCD edges in each half in every one of the 7
 transfers, a residue error of -16 to -7 mV, an output common mode of 0.904 to 0.918 V, coarse overshoots of 49 to
 64 mV, kicks of 81 to 84 mV, a loop delay of 2.5 ns (3.2 ns at commit 31fd93f, 1.2 ns on the schematic) and the
 last second edge at 34.4 ns of the 48 ns phase. With ss models at 1.62 V and -40 C: no phase fault, the last

@@ -367,3 +367,60 @@ fixed yet, and the rows they bear on stand on the pending list.
        wake-up effect: the same bench with its input at the centre of code 8 read 7 in every one of its twelve
        samples at tt on commit 06cc5f2, so it is a steady error of one LSB at that input with the trim at 1000.
      - ``benches/wakeup.sp``; ``make demo``.
+
+Reading of the benches, tester and documents
+--------------------------------------------
+
+On commit 17d0db9 three readers who had not written the parts went through the tester and its tests, the
+circuits and benches, and the documents, and showed each fault with a run or a synthetic case. The faults
+in the documents (figures without their run, pages cited by file name, a transistor count and comparator
+shifts that the files contradicted) were corrected in place. The others:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Run that shows it
+   * - H1
+     - ``make demo`` on a fresh clone stopped at once: the converter benches simulate the extracted first
+       stage, and the target did not draw it.
+     - ``demo`` depends on ``layout``.
+     - ``make demo`` on a fresh clone of commit 7802433: every code equal to its ideal value, 5.7 minutes.
+   * - H2
+     - The transfer checks could read a kick or an overshoot from another transfer, postrun accepted a probe
+       file cut short, and a NaN supply passed (design failure note "Transfer checks that read another
+       transfer or a short file").
+     - Searches bounded by the window, ``--until`` on postrun, NaN-safe comparisons.
+     - ``tests/test_waves.py``, ``tests/test_postrun.py``, ``tests/test_converter.py``.
+   * - H3
+     - Deck measurements passed without their event: the ZCD's fall overdrive with Z stuck low, a reversed
+       auto-zero loop at 246 degrees, averages over a transient that stopped early (design failure note
+       "Deck measurements that passed without their event").
+     - Each measure checks its event, and every deck that signoff runs has known-answer tests.
+     - ``tests/test_deck_*.py``; every figure of those decks at tt unchanged on the real circuits.
+   * - H4
+     - The stability bench's DC loop gain was 11 dB low at ss_cold (design failure note "Ramp-reference loop
+       gain read off the closed loop").
+     - Tian probe at a copy of the SENSE device.
+     - ``signoff sim signoff/vinca.toml stability`` and ``signoff sim sweeps/crossed.toml stability``.
+   * - H5
+     - The start-up bench skipped stage 3's ramp current for a reason the netlist no longer had, and both bias
+       benches loaded the block with small diodes instead of the stages' own pins.
+     - Every ramp and ZCD current is measured, on the pins of ``spice/mdac_cmff.spice``.
+     - ``signoff sim signoff/vinca.toml startup``: 7.33 uA at ss_cold against 7.30 uA before.
+   * - H6
+     - Ideal capacitors stood in for stage 2's sub-ADC, stage 3's input and the references' decoupling, and
+       gain1 stopped at +-0.7 V of residue (design failure note "First stage loaded by ideal capacitors").
+     - Real stage 2, ``stage4_load`` and sub-ADC, decoupling in the macro, +-0.8 V.
+     - ``gain1`` at every corner.
+   * - H7
+     - bias and ladder, not drawn, carried no wire estimate, nor did the macro's bias and reference lines.
+     - ``Cw_`` estimates on their long nets.
+     - Every bench that includes them.
+   * - H8
+     - The hand deck ``benches/mdac_tran.sp`` took ideal 10 uA currents and fixed tt models.
+     - It takes the bias block and signoff's corner header.
+     - Hand runs at tt and ss_cold.

@@ -21,6 +21,7 @@ Comparator
 - Outer flash thresholds 30 mV off
 - ngspice fatal error at ss from a long pull-up
 - Ramp reference phase margin 48 degrees at ff_hot
+- Ramp-reference loop gain read off the closed loop
 
 Converter
 ---------
@@ -28,6 +29,7 @@ Converter
 - Whole-converter transient too slow for CI
 - Stage 3 overshoot sets the third-stage common mode
 - cm3 read the wrong samples
+- First stage loaded by ideal capacitors
 
 Layout
 ------
@@ -72,3 +74,5 @@ Tester
 - Kick read 10% low
 - Trim codes out of order in the stage bench
 - ZCD bench on the bias block: settling against the operating point, open references
+- Transfer checks that read another transfer or a short file
+- Deck measurements that passed without their event

@@ -23,7 +23,8 @@ the output near 0.55 V and at 25.8 mV/ns near 1.25 V, and the overshoot is 38.5 
 high (``benches/gain1.sp`` at tt with the fine source's nodes saved). The reason is not the fine source's DC output
 resistance (``benches/fine_dc.sp`` gives 3.3 Mohm at 0.9 V and 2.0 Mohm at 1.28 V at tt, and I2 changes by 1.1% from
 0.6 to 1.28 V at tt) but its load capacitance. In ``benches/load_cv.sp`` stage 2 in sampling loads a stage-1 output
-with 506 fF at 0.5 V and 597 fF from 1.0 V up, because the channels of its input and CMFF TGs' PMOS (8/0.35 lvt)
+with 506 fF at 0.5 V and 597 fF from 1.0 V up (554 and 649 fF once its sub-ADC was real, design failure note
+"First stage loaded by ideal capacitors"), because the channels of its input and CMFF TGs' PMOS (8/0.35 lvt)
 turn on as the output rises. On copies of the circuit at tt, with the first eight transfers of gain1:
 
 ======================================================  ======================  ========================

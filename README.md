@@ -140,7 +140,7 @@ then found by bisection to 0.5 mV at the corner's supply and temperature, at the
 | rtl/ | `vinca_correct.sv`, the alignment and correction logic |
 | benches/ | ngspice decks; `converter_core.inc` holds the sources of the whole-converter benches |
 | tester/ | the Python tester and the transfer checks |
-| tests/ | pytest tests of every measurement; `tests/cases/` holds the small decks and the behavioural stand-in they use; `tests/faults/` holds the planted faults |
+| tests/ | pytest tests of the tester's measurements and of the measurement block of every deck that signoff runs (`tests/test_deck_*.py`, on synthetic circuits with known answers; the hand-run design decks have none yet, see `signoff/pending`); `tests/cases/` holds the small decks and the behavioural stand-in they use; `tests/faults/` holds the planted faults |
 | layout/ | `mdac_cmff.tcl`, the Magic script that draws the first stage from the PDK's PCells (`make layout`) |
 | signoff/ | `vinca.toml` and `mdac_cmff.toml`, the locked limits copies `vinca.limits.toml` and `mdac_cmff.limits.toml`, and the open items `pending` |
 | sweeps/ | configurations run outside CI: `crossed.toml` (page "Crossed corners"), `monte_carlo.toml` (page "First-stage offset under mismatch"), `wakeup.toml` |
