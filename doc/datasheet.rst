@@ -36,11 +36,12 @@ Pins
    * - VCM
      - in
      - 0.9 V
-     - through 50 ohm, decoupled
+     - through 50 ohm, 5.06 pF of MIM decoupling on chip
    * - VREFP, VREFN
      - in
      - 1.3 V, 0.5 V
-     - through 50 ohm; the ladder draws 50 uA and the ramp reference 10 uA
+     - through 50 ohm, 5.06 pF of MIM decoupling on chip each; the ladder draws 50 uA and the ramp reference
+       10 uA
    * - PH1, PH2
      - in
      - logic
@@ -106,8 +107,8 @@ corner, and ``make demo`` (tt) starts its inputs at the third.
 Performance
 -----------
 
-All figures are from one ``signoff run`` of both configurations of commit de4cc8f (circuits and drawing of commit
-b05c933, benches and tester of commit c24d7b2), made by ``.ci/run`` on a clean clone (8 cores). The first stage
+All figures are from one ``signoff run`` of both configurations of commit 011b650 (drawing of commit b05c933,
+stage loads and decoupling of commit 011b650), made by ``.ci/run`` on a clean clone (8 cores). The first stage
 is simulated from its extracted layout (capacitance only), every other block from its schematic. Corners: tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 125 C, passives low). Offset rows carry
 three mismatch samples at each corner.
@@ -121,11 +122,11 @@ three mismatch samples at each corner.
      - status
    * - offset after trim
      - within +-12 mV
-     - -0.75 to +4.25 mV
+     - -0.75 to +3.75 mV
      - met (within the +-6 mV stretch too)
    * - offset before trim
      - reported
-     - -7.25 to +0.25 mV
+     - -1.75 to +3.75 mV
      -
    * - code error at 16 DC inputs, tt
      - 1 LSB
@@ -138,11 +139,11 @@ three mismatch samples at each corner.
        fail
    * - third-stage residue common mode
      - 0.84 to 0.96 V
-     - 1.023 to 1.074 V
+     - 1.023 to 1.0745 V
      - missed
    * - first-stage residue gain
      - 1.98 to 2.02
-     - 1.946 to 1.964 at tt; no figure at ss_cold, where the largest transfers end after the phase, or at ff_hot,
+     - 1.9325 to 1.951 at tt over +-0.8 V of residue; no figure at ss_cold, where the largest transfers end after the phase, or at ff_hot,
        where a half sticks after the kick
      - missed
    * - power at 10 MS/s, tt
@@ -151,15 +152,15 @@ three mismatch samples at each corner.
      - met
    * - bias start-up, smallest reference current
      - 5 uA
-     - 7.30 uA
+     - 7.33 uA
      - met
    * - ramp-reference loop phase margin
      - 45 deg
-     - 59.6 deg
+     - 58.5 deg
      - met
 
-The offset figures hold with the trim's codes between 0000 and 1000 at the held corners (ff_hot sample 2 ended
-at 0000, -7.25 mV before trim). The first stage's own Monte Carlo (page "First-stage offset under mismatch", 30 draws at each of tt,
+The offset figures hold with the trim's codes between 0100 and 1100 at the held corners (ff_hot sample 2 ended
+at 0100, -0.25 mV before trim and +3.75 mV after). The first stage's own Monte Carlo (page "First-stage offset under mismatch", 30 draws at each of tt,
 ss_cold and ff_hot, extracted stage) gives 1.88 to 2.24 mV of sigma before trim, and -1.81 to +2.58 mV after the
 code found at 1.8 V and 27 C is held at the corner, with codes 0001 to 1011. The
 slow recovery of the ZCD's second stage on its drawn wiring sets the common-mode and gain misses and the phase

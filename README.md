@@ -11,7 +11,8 @@ the redundant decisions into the 6-bit word.
                │ 2b        │ 2b        │ 2b      └─> stage4_load (C1 and CMFF caps of a later fourth stage)
                └───────────┴───────────┴────────────────────┴──> vinca_correct (RTL) ──> D[5:0]
  stage   = mdac_cmff (switches, C1/C2, zcd, csrc, phase_ctl, cmff; both halves) + subadc (two strongarms)
- shared  = bias (constant-gm with start-up, regulated ramp-current reference), ladder, clkbuf
+ shared  = bias (constant-gm with start-up, regulated ramp-current reference), ladder, clkbuf,
+           refcap (on-chip decoupling of VCM, VREFP and VREFN)
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, on the PDK's devices only.
@@ -24,25 +25,26 @@ The first stage (mdac_cmff, both halves and their CMFF) is drawn in Magic, passe
 bench and gain1 simulate its extracted netlist (capacitance only). The other blocks are simulated from their
 schematics. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.98 V, 125 C, resistors and capacitors low). The figures below come from one run of `signoff run` on both
-configurations of commit de4cc8f (circuits and drawing of commit b05c933, benches and tester of commit c24d7b2),
-made by `.ci/run` on a clean clone (33.5 minutes on 8 cores). `signoff run`
+configurations of commit 011b650 (drawing of commit b05c933, the stage loads and decoupling of commit 011b650),
+made by `.ci/run` on a clean clone (41.2 minutes on 8 cores). The devices added in that commit shift the mismatch
+draws, so each sample is a different draw from the one of the same number before. `signoff run`
 writes the whole table to `build/signoff/NAME/spec/table.md`.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| offset_trimmed | within +-12 mV | +4.25 mV (nine runs: -0.75 to +4.25 mV) | ff_hot sample 2 | met |
-| offset_trimmed_stretch | within +-6 mV | +4.25 mV | ff_hot sample 2 | met (stretch) |
-| offset_pretrim (beside it) | none | -7.25 to +0.25 mV | nine runs | reported |
+| offset_trimmed | within +-12 mV | +3.75 mV (nine runs: -0.75 to +3.75 mV) | ff_hot sample 2 | met |
+| offset_trimmed_stretch | within +-6 mV | +3.75 mV | ff_hot sample 2 | met (stretch) |
+| offset_pretrim (beside it) | none | -1.75 to +3.75 mV | nine runs | reported |
 | codes_tt | 1 LSB | 1 LSB | tt | met |
 | codes | 1 LSB | 2 LSB (1 at tt and, at 0.9 V of input common mode, at ff_hot; ff_hot fails near the top of full scale at 1.0 V) | ss_cold | missed |
-| residue_cm_high | 0.96 V at most | 1.074 V (1.025 to 1.074 V) | ff_hot, input common mode 1.0 V | missed |
+| residue_cm_high | 0.96 V at most | 1.0745 V (1.025 to 1.0745 V) | ff_hot, input common mode 1.0 V | missed |
 | residue_cm_low | 0.84 V at least | 1.023 V | ss_cold | met |
-| s1_gain_min | 1.98 at least | 1.946 at tt, no figure at ss_cold and ff_hot | tt | missed |
-| s1_gain_max | 2.02 at most | 1.964 at tt, no figure at ss_cold and ff_hot | tt | missed |
-| gain_error (first stage's own configuration) | 1% at most | 2.70% at tt, no figure at ss_cold and ff_hot | tt | missed |
+| s1_gain_min | 1.98 at least | 1.9325 at tt, no figure at ss_cold and ff_hot | tt | missed |
+| s1_gain_max | 2.02 at most | 1.951 at tt, no figure at ss_cold and ff_hot | tt | missed |
+| gain_error (first stage's own configuration) | 1% at most | 3.37% at tt, no figure at ss_cold and ff_hot | tt | missed |
 | power | 1.5 mW at most | 1.478 mW (1.434 mW from VDD) | tt | met |
-| startup | 5 uA at least | 7.30 uA | ss_cold | met |
-| stability | 45 deg at least | 59.6 deg | ff_hot | met |
+| startup | 5 uA at least | 7.33 uA | ss_cold | met |
+| stability | 45 deg at least | 58.5 deg | ff_hot | met |
 | sndr, sndr_20msps, model_agreement | | not built | | open |
 | logic_bench, logic_reset, flow rows | | not built | | open |
 
@@ -50,15 +52,15 @@ Project rows from the design review, same run:
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| phase_faults_codes | 0 | 23 transfers (3 at ff_hot, 0 at tt) | ss_cold | missed |
+| phase_faults_codes | 0 | 23 transfers (2 at ff_hot, 0 at tt) | ss_cold | missed |
 | phase_faults_offset | 0 | 0 in all nine runs | | met |
 | phase_faults_cm3 | 0 | 13 transfers (0 at tt and ff_hot) | ss_cold | missed |
-| phase_faults_gain1 | 0 | 21 transfers (21 at ff_hot, 0 at tt) | ss_cold | missed |
-| kick_excess_codes | 0 mV at least | -21.3 mV (-12.9 at tt) | ff_hot | missed |
-| kick_excess_offset | 0 mV at least | -16.5 mV | ff_hot sample 2 | missed |
-| kick_turn_codes | 5 ns at most | 6.35 ns (5.10 at tt) | ff_hot | missed |
-| kick_turn_offset | 5 ns at most | 4.67 ns | ss_cold sample 2 | met |
-| comparator_cm_shift | 10 mV at most | 18.9 mV | ff_hot | missed |
+| phase_faults_gain1 | 0 | 21 transfers (11 at ff_hot, 0 at tt) | ss_cold | missed |
+| kick_excess_codes | 0 mV at least | -19.8 mV (-12.6 at tt) | ff_hot | missed |
+| kick_excess_offset | 0 mV at least | -17.0 mV | ff_hot sample 1 | missed |
+| kick_turn_codes | 5 ns at most | 6.09 ns (5.10 at tt) | ff_hot | missed |
+| kick_turn_offset | 5 ns at most | 4.70 ns | ss_cold sample 1 | met |
+| comparator_cm_shift | 10 mV at most | 13.4 mV | ff_hot | missed |
 | flash_threshold_error | 40 mV at most | 23.7 mV | ff_hot | met |
 | zcd_offset_bound, zcd_az_phase_margin, zcd_az_settling | 2.5 mV, 45 deg, 24 ns | -0.93 mV, 68.1 deg, 12.85 ns | tt samples | met |
 | zcd_fall_overdrive | 5 mV at most | 8 mV | tt sample 3 | missed |
