@@ -9,7 +9,7 @@ fine current.
 Status: the first stage is drawn (DRC clean, LVS match) and every converter run simulates its extracted netlist.
 Both stages of every ZCD store their offsets, and the trim acts on the fine current of the first stage's P half.
 The offset rows are met at every corner and sample, within the +-6 mV stretch limit too, and the codes are within
-1 LSB at tt, and over a Monte Carlo of 30 draws at each corner the trimmed offset stays within -1.81 to +2.58 mV.
+1 LSB at tt, and over a Monte Carlo of 30 draws at each corner the trimmed offset stays within -1.02 to +2.19 mV.
 On the drawn stage the ZCD takes 2.2 to 3.0 ns to recover from overdrive (zcd_delay in the sign-off run, schematic
 ZCD with the extracted wiring), so the largest transfers run out of
 their phase at ss_cold, a half can stick after the kick at ff_hot, the residue common mode sits above its limit
@@ -160,9 +160,10 @@ three mismatch samples at each corner.
      - met
 
 The offset figures hold with the trim's codes between 0100 and 1100 at the held corners (ff_hot sample 2 ended
-at 0100, -0.25 mV before trim and +3.75 mV after). The first stage's own Monte Carlo (page "First-stage offset under mismatch", 30 draws at each of tt,
-ss_cold and ff_hot, extracted stage) gives 1.88 to 2.24 mV of sigma before trim, and -1.81 to +2.58 mV after the
-code found at 1.8 V and 27 C is held at the corner, with codes 0001 to 1011. The
+at 0100, -0.25 mV before trim and +3.75 mV after). The first stage's own Monte Carlo (page
+"First-stage offset under mismatch", 30 draws at each of tt, ss_cold and ff_hot, extracted stage, written on
+commit ce11f1f) gives 2.26 to 2.30 mV of sigma before trim, and -1.02 to +2.19 mV after the code found at 1.8 V
+and 27 C is held at the corner, with codes 0001 to 1011. At ss_cold 12 of its 30 draws lost one transfer. The
 slow recovery of the ZCD's second stage on its drawn wiring sets the common-mode and gain misses and the phase
 faults (design failure note "ZCD slow to recover from overdrive on the drawn wiring"). Power excludes the
 correction logic, which draws nothing in d_cosim. Its share is to be added from the routed logic.

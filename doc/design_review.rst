@@ -349,7 +349,9 @@ fixed yet, and the rows they bear on stand on the pending list.
        those of commit b05c933): all 90 draws end within -1.81 to +2.58 mV after the code found at 1.8 V and
        27 C is held at the corner, with codes 0001 to 1011, so no search ends at 0000 or 1111. The step is
        0.54 to 1.22 mV a code. On the drawing of commit 3ac8a42 one draw at tt faulted at zero input and
-       ended at 1111 and +28.9 mV; on the final drawing it ends at code 0100 and +0.39 mV at tt.
+       ended at 1111 and +28.9 mV; on the final drawing it ends at code 0100 and +0.39 mV at tt. With the real
+       stage-2 and stage-3 loads (``make monte-carlo`` on a clean clone of commit ce11f1f) the 90 draws end
+       within -1.02 to +2.19 mV with codes 0001 to 1011, and at ss_cold 12 draws lose one transfer.
    * - D4
      - The kick-margin rows subtract the ZCD's fall bound (zcd_fall_overdrive, 5 mV) from the overdrive after
        the kick, and kick_turn rows hold the time from KICK to Z falling.

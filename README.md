@@ -73,10 +73,11 @@ design failure note "ZCD slow to recover from overdrive on the drawn wiring").
 
 Both stages of every ZCD now store their offsets during the auto-zero, and the production trim moves the fine
 current of the first stage's P half alone, as the specification describes. On the extracted first stage the
-offset before trim has 1.88 to 2.24 mV of sigma over 30 draws of the Monte Carlo at each of tt, ss_cold and
+offset before trim has 2.26 to 2.30 mV of sigma over 30 draws of the Monte Carlo at each of tt, ss_cold and
 ff_hot (11.83 mV at tt before), every trim search ends inside the range (codes 0001 to 1011), and with the code
-found at 1.8 V and 27 C held at the corner the offset lies within -1.81 to +2.58 mV (page "First-stage offset under mismatch", on
-the drawing of commit b05c933).
+found at 1.8 V and 27 C held at the corner the offset lies within -1.02 to +2.19 mV (page "First-stage offset
+under mismatch", written on commit ce11f1f with the real stage-2 and stage-3 loads). At ss_cold 12 of the 30
+draws lost one transfer at zero input (open item phase_faults_monte_carlo).
 The converter still loses transfers on the drawn stage: the ZCD's second stage swings rail to rail under the
 preset's and the kick's overdrive and takes 2.2 to 4.7 ns an edge to recover on its drawn wiring (zcd_offset
 and zcd_transfer at the three corners, schematic ZCD with the extracted wiring). At ss_cold the
@@ -106,7 +107,7 @@ Outside CI:
 
 | command | what it does |
 |---|---|
-| `make monte-carlo` | the first stage's offset bench (`benches/s1_offset.sp`, extracted stage 1 loaded by stage 2) on 30 mismatch draws at tt, ss_cold and ff_hot, with the production trim search at 1.8 V and 27 C and the code held at the corner; writes `doc/monte_carlo.rst` (18,300 s of CPU, about 40 minutes on 8 idle cores, in the run on commit 65134c1 that wrote the page) |
+| `make monte-carlo` | the first stage's offset bench (`benches/s1_offset.sp`, extracted stage 1 loaded by stage 2) on 30 mismatch draws at tt, ss_cold and ff_hot, with the production trim search at 1.8 V and 27 C and the code held at the corner; writes `doc/monte_carlo.rst` (22,626 s of CPU, 51 minutes on 8 idle cores, in the run on commit ce11f1f that wrote the page) |
 | `signoff sim sweeps/wakeup.toml wakeup --corner tt,ss_cold,ff_hot` | samples from the supply ramp to the first right code that stays right: 1, 3 and 1 at tt, ss_cold and ff_hot on the drawing of commit b05c933 |
 | `signoff sim sweeps/crossed.toml BENCH --corner C` | one bench at a crossed corner (page "Crossed corners") |
 
