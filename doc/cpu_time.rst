@@ -146,6 +146,20 @@ The offset runs were made with ``--samples 0``. A run with a mismatch sample loa
 Measured sign-off run
 ---------------------
 
+``.ci/run`` on a clean clone of commit 401aa96 (the circuits and benches of commit 011b650, the s1_offset deck's
+guard, 273 unit tests and documents), alone on the 8-core machine, under ``/usr/bin/time``: 34.7 minutes of wall
+time and 14,241 s of CPU time (14,140 s user and 101 s system), about 237 core-minutes, with every row's table
+the same as in the run of commit 011b650 below. On two cores kept busy throughout that is about 119 minutes, at
+the edge of CI's 120. The run before it:
+
+``.ci/run`` on a clean clone of commit 011b650 (gain1 and the stage decks with stage 2 and its sub-ADC, stage 3's
+input and sub-ADC in place of ideal capacitors, gain1 over +-0.8 V of residue, the macro's decoupling as MIM
+capacitors and wire estimates in bias, ladder and the macro), on the 8-core machine with a helper's unit tests
+running at nice 19 beside it for part of the run: 41.2 minutes and 16,568 s of CPU time (16,450 s user and
+118 s system), about 276 core-minutes, with 226 unit tests passed. A gain1 run now simulates stage 2 and the
+two sub-ADCs and costs about 60% more than before (396 against 231 s at tt, single runs on a shared machine).
+The run before it:
+
 ``.ci/run`` on a clean clone of commit 8f3b286 (the circuits, benches and tester of commit c24d7b2; only documents
 changed), alone on the 8-core machine, under ``/usr/bin/time``: 39.2 minutes of wall time and 16,262 s of CPU time
 (16,149 s user and 113 s system), about 271 core-minutes, with 139 unit tests passed and every row's table the same
